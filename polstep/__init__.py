@@ -1,0 +1,1 @@
+"""Measurement, post-processing and sizing tools for the Polstep ADC."""

@@ -1,0 +1,378 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+LSB = 0.6 / 256
+
+
+# Synthetic records, built as piecewise-linear signals on the union of their breakpoints
+
+def steps(initial, changes, edge):
+    """Breakpoints of a signal that starts at initial and ramps to each new value in edge seconds."""
+    points = [(-1.0, initial)]
+    value = initial
+    for at, new in changes:
+        points += [(at - edge / 2, value), (at + edge / 2, new)]
+        value = new
+    return points
+
+
+def write_record(folder, name, signals, end, log="", extra_times=()):
+    times = {0.0, end, *extra_times}
+    for points in signals.values():
+        times.update(t for t, _ in points if 0.0 <= t <= end)
+    time = np.array(sorted(times))
+    header = ["time"] + [f"v({key})" if key.startswith(("q_", "v", "latch")) else key
+                         for key in signals]
+    columns = [time] + [np.interp(time, *np.array(points).T) for points in signals.values()]
+    rows = np.column_stack(columns)
+    with open(folder / name, "w") as handle:
+        handle.write(" " + "  ".join(header) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value: .7e}" for value in row) + "\n")
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def run_post(bench, folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
+    result = subprocess.run([sys.executable, "-m", "polstep.post", bench], cwd=ROOT,
+                            env=env, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split("=")
+        figures[name.strip()] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def find(header, column):
+    return next(i for i, word in enumerate(header) if word in (column, f"v({column})"))
+
+
+def swap(folder, name, first, second):
+    path = folder / name
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    i, j = find(header, first), find(header, second)
+    header[i], header[j] = header[j], header[i]
+    path.write_text(" ".join(header) + "\n" + "\n".join(lines[1:]) + "\n")
+
+
+def drop(folder, name, column):
+    path = folder / name
+    rows = [line.split() for line in path.read_text().splitlines()]
+    index = find(rows[0], column)
+    path.write_text("\n".join(" ".join(r[:index] + r[index + 1:]) for r in rows) + "\n")
+
+
+# comparator
+
+LATCH_PERIOD = 10e-9
+LATCH_HIGH = 5e-9
+RAMP = (-0.03, 0.03, 2e-6)
+# each variant's threshold relative to its own target, as the bench's vind is
+TRUE_THRESHOLDS = {"quarter_p": 0.004, "quarter_n": -0.006, "half_p": 0.009,
+                   "half_n": -0.003, "zero": 0.002}
+
+
+def vind_at(t):
+    start, stop, length = RAMP
+    return start + (stop - start) * t / length
+
+
+def comparator_case(folder, thresholds=TRUE_THRESHOLDS, vdd=1.2):
+    rises = np.arange(1e-9, RAMP[2] - LATCH_PERIOD, LATCH_PERIOD)
+    latch, outputs = [], {name: [] for name in thresholds}
+    for rise in rises:
+        fall = rise + LATCH_HIGH
+        latch += [(rise, vdd), (fall, 0.0)]
+        for name, level in thresholds.items():
+            decided = vdd if vind_at(rise) > level else 0.0
+            outputs[name] += [(rise + 1e-9, decided), (fall, 0.0)]
+    signals = {
+        "vind": [(0.0, RAMP[0]), (RAMP[2], RAMP[1])],
+        "latch": steps(0.0, latch, 0.2e-9),
+    }
+    for name, changes in outputs.items():
+        signals[f"q_{name}"] = steps(0.0, changes, 0.2e-9)
+    write_record(folder, "comparator.dat", signals, RAMP[2])
+    return rises
+
+
+def expected_threshold(rises, level):
+    vin = np.array([vind_at(t) for t in rises])
+    return 0.5 * (vin[vin <= level].max() + vin[vin > level].min())
+
+
+def test_comparator_thresholds(tmp_path):
+    rises = comparator_case(tmp_path)
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code == 0, error
+
+    names = {"quarter_p": "error_mv", "quarter_n": "error_quarter_n_mv",
+             "half_p": "error_half_p_mv", "half_n": "error_half_n_mv", "zero": "error_zero_mv"}
+    for name, figure in names.items():
+        expected = expected_threshold(rises, TRUE_THRESHOLDS[name]) * 1e3
+        assert figures[figure] == pytest.approx(expected, abs=1e-4)
+        true_error = TRUE_THRESHOLDS[name] * 1e3
+        assert figures[figure] == pytest.approx(true_error, abs=1.3)
+    assert figures["error_mv"] == pytest.approx(4.0, abs=1.3)
+    assert figures["error_quarter_n_mv"] == pytest.approx(-6.0, abs=1.3)
+    assert figures["flash_error_max_mv"] == pytest.approx(figures["error_half_p_mv"])
+
+
+def test_comparator_flash_worst_is_taken_in_either_order(tmp_path):
+    thresholds = dict(TRUE_THRESHOLDS, half_p=0.002, half_n=-0.012)
+    comparator_case(tmp_path, thresholds)
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code == 0, error
+    assert figures["error_half_n_mv"] == pytest.approx(-12.0, abs=1.3)
+    assert figures["flash_error_max_mv"] == pytest.approx(-figures["error_half_n_mv"])
+
+
+def test_comparator_swapped_columns_fail(tmp_path):
+    comparator_case(tmp_path)
+    swap(tmp_path, "comparator.dat", "vind", "latch")
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "latch" in error
+
+
+def test_comparator_missing_column_fails(tmp_path):
+    comparator_case(tmp_path)
+    drop(tmp_path, "comparator.dat", "q_zero")
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "q_zero" in error
+
+
+def test_comparator_output_that_never_switches_fails(tmp_path):
+    comparator_case(tmp_path, dict(TRUE_THRESHOLDS, zero=0.4))
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "q_zero" in error
+
+
+# stage
+
+AMP_START = 2000e-9
+TAU = 30e-9
+STEP = -0.1
+FINAL = 0.1
+CREEP = 0.3e-3
+
+
+def stage_case(folder, log=f"amp_start_ns = {AMP_START * 1e9:.1f}\n"):
+    time = np.arange(0, 4001) * 1e-9
+    after = np.clip(time - AMP_START, 0, None)
+    settling = FINAL + STEP * np.exp(-after / TAU)
+    vres = np.where((time >= AMP_START) & (time < AMP_START + 240e-9), settling, 0.0)
+    vres_held = np.where(time >= AMP_START, settling + CREEP * (1 - np.exp(-after / 300e-9)), 0.0)
+    with open(folder / "stage.dat", "w") as handle:
+        handle.write(" time v(vres) v(vres_held)\n")
+        for row in zip(time, vres, vres_held):
+            handle.write(" ".join(f"{value: .9e}" for value in row) + "\n")
+    (folder / "run.log").write_text("Circuit: stage\n" + log + "Note: done\n")
+
+
+def test_stage_settling_matches_the_analytic_value(tmp_path):
+    stage_case(tmp_path)
+    code, figures, error = run_post("stage", tmp_path)
+    assert code == 0, error
+    final = FINAL + CREEP * (1 - math.exp(-1000 / 300))
+    at_220 = FINAL + STEP * math.exp(-220 / 30)
+    assert figures["final_residue_v"] == pytest.approx(final, abs=1e-7)
+    assert figures["settle_error_lsb"] == pytest.approx(abs(at_220 - final) / LSB, rel=1e-4)
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "amp_start_ns = \n",
+    "amp_start_ns = 2000\namp_start_ns = 2500\n",
+    "amp_start_ns = 3500\n",
+])
+def test_stage_bad_log_fails(tmp_path, log):
+    stage_case(tmp_path, log)
+    code, figures, error = run_post("stage", tmp_path)
+    assert code != 0 and error
+
+
+def test_stage_time_swapped_with_a_signal_fails(tmp_path):
+    stage_case(tmp_path)
+    swap(tmp_path, "stage.dat", "time", "vres")
+    code, figures, error = run_post("stage", tmp_path)
+    assert code != 0 and "time" in error
+
+
+def test_stage_missing_run_log_fails(tmp_path):
+    stage_case(tmp_path)
+    (tmp_path / "run.log").unlink()
+    code, figures, error = run_post("stage", tmp_path)
+    assert code != 0 and "run.log" in error
+
+
+# staircase
+
+PERIOD = 500e-9
+RELEASE = 520e-9
+READY = 5.005e-6
+END = 49.4 * PERIOD
+SUPPLY = 1.2
+IDD_STEP = 10e-6
+
+
+def level_code(n):
+    return 4 + 8 * (n % 32)
+
+
+def staircase_case(folder, off=None, end=END, supply=SUPPLY, levels=32):
+    """Sample n is taken on the falling clk edge of cycle n, its code shows from the rising edge n + 5."""
+    off = off or {}
+    cycles = int(end / PERIOD) + 2
+    clk = []
+    for k in range(cycles):
+        clk += [(k * PERIOD, supply), (k * PERIOD + PERIOD / 2, 0.0)]
+    vin = [(n * PERIOD, -0.3 + (level_code(n) + 0.5) * LSB) for n in range(cycles)]
+    codes = []
+    for n in range(cycles):
+        code = level_code(n) + off.get(n, 0) if n >= 5 else 77
+        codes.append(((n + 5) * PERIOD + 3e-9, code))
+    bits = {f"code_{k}": steps(0.0, [(t, supply * ((c >> k) & 1)) for t, c in codes], 1e-9)
+            for k in range(8)}
+    signals = {
+        "clk": steps(0.0, clk, 1e-9),
+        "pd": steps(supply, [(RELEASE, 0.0)], 1e-9),
+        "ready": steps(0.0, [(READY, supply)], 1e-9),
+        **bits,
+        "vin": steps(vin[0][1], vin, 2e-9),
+        "idd": steps(-1e-6, [(RELEASE, -0.40e-3), (IDD_STEP, -0.50e-3)], 1e-9),
+    }
+    log = f"Circuit: staircase\nsupply_v = {supply}\nlevels = {levels}\n"
+    write_record(folder, "staircase.dat", signals, end, log)
+
+
+def expected_power(end=END):
+    mean = (0.40e-3 * (IDD_STEP - READY) + 0.50e-3 * (end - IDD_STEP)) / (end - READY)
+    return mean * SUPPLY * 1e3
+
+
+def test_staircase_correct_case(tmp_path):
+    staircase_case(tmp_path)
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code == 0, error
+    assert figures["code_error_lsb"] == 0
+    assert figures["judged_samples"] == 40
+    assert figures["wake_us"] == pytest.approx((READY - RELEASE + PERIOD) * 1e6, abs=1e-6)
+    assert "wake_invalid_codes" not in figures
+    assert figures["power_mw"] == pytest.approx(expected_power(), rel=1e-4)
+
+
+def test_staircase_code_off_by_one_keeps_wake(tmp_path):
+    staircase_case(tmp_path, off={12: -1})
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code == 0, error
+    assert figures["code_error_lsb"] == 1
+    assert figures["wake_us"] == pytest.approx(4.985, abs=1e-6)
+
+
+def test_staircase_code_off_by_two_drops_wake(tmp_path):
+    staircase_case(tmp_path, off={20: 2})
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code == 0, error
+    assert figures["code_error_lsb"] == 2
+    assert "wake_us" not in figures
+    assert figures["wake_invalid_codes"] == 1
+
+
+def test_staircase_worst_code_is_taken_in_either_order(tmp_path):
+    staircase_case(tmp_path, off={8: -3, 30: 2})
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code == 0, error
+    assert figures["code_error_lsb"] == 3
+    assert figures["wake_invalid_codes"] == 2
+
+
+@pytest.mark.parametrize("first, second", [("clk", "vin"), ("pd", "ready"), ("time", "idd")])
+def test_staircase_swapped_columns_fail(tmp_path, first, second):
+    staircase_case(tmp_path)
+    swap(tmp_path, "staircase.dat", first, second)
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code != 0 and error
+
+
+@pytest.mark.parametrize("column", ["code_3", "idd", "ready", "time"])
+def test_staircase_missing_column_fails(tmp_path, column):
+    staircase_case(tmp_path)
+    drop(tmp_path, "staircase.dat", column)
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code != 0 and column in error
+
+
+def test_staircase_short_record_fails(tmp_path):
+    staircase_case(tmp_path, end=40.4 * PERIOD)
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code != 0 and "judged samples" in error
+
+
+def test_staircase_fewer_judged_samples_than_levels_fails(tmp_path):
+    staircase_case(tmp_path, levels=41)
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code != 0 and "judged samples" in error
+
+
+def test_staircase_without_supply_in_log_fails(tmp_path):
+    staircase_case(tmp_path)
+    (tmp_path / "run.log").write_text("Circuit: staircase\n")
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code != 0 and "supply_v" in error
+
+
+# any bench
+
+@pytest.mark.parametrize("bench", ["comparator", "stage", "staircase"])
+def test_empty_file_fails(tmp_path, bench):
+    (tmp_path / f"{bench}.dat").write_text("")
+    (tmp_path / "run.log").write_text("amp_start_ns = 2000\nsupply_v = 1.2\n")
+    code, figures, error = run_post(bench, tmp_path)
+    assert code != 0 and "empty" in error
+
+
+@pytest.mark.parametrize("bench", ["comparator", "stage", "staircase"])
+def test_missing_file_fails(tmp_path, bench):
+    code, figures, error = run_post(bench, tmp_path)
+    assert code != 0 and f"{bench}.dat" in error
+
+
+def test_garbled_rows_fail(tmp_path):
+    stage_case(tmp_path)
+    path = tmp_path / "stage.dat"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("stage", tmp_path)
+    assert code != 0 and "values for 3 columns" in error
+
+    lines[100] = "1e-7 nan 0.0"
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, error = run_post("stage", tmp_path)
+    assert code != 0 and "NaN" in error
+
+
+def test_header_must_be_names(tmp_path):
+    stage_case(tmp_path)
+    path = tmp_path / "stage.dat"
+    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
+    code, figures, error = run_post("stage", tmp_path)
+    assert code != 0 and "header" in error
+
+
+def test_unknown_bench_and_missing_folder_fail(tmp_path):
+    code, figures, error = run_post("loop", tmp_path)
+    assert code == 2 and "usage" in error
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    result = subprocess.run([sys.executable, "-m", "polstep.post", "stage"], cwd=ROOT,
+                            env=env, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
