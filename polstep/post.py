@@ -214,10 +214,15 @@ def staircase(folder):
         "code_error_lsb": measure.code_error(codes, expected),
         "judged_samples": int(judged.sum()),
     }
-    # The bench releases pd just ahead of a rising edge, which gives the earliest ready for
-    # the least settling time. A release just after an edge makes ready one period later.
+    # The bench releases pd just ahead of a rising edge, which gives the least settling time.
+    # A release just after the edge before it gives the same ready one period later, so the
+    # wake time is counted from that edge, the latest release that still leads to this ready.
     if invalid == 0:
-        figures["wake_us"] = (ready_at - release + period) * 1e6
+        before = crossings(time, clk, level, "clk")
+        before = before[before <= release]
+        if before.size == 0:
+            raise PostError(f"{path}: no rising clk edge before pd falls at {release:g} s")
+        figures["wake_us"] = (ready_at - before[-1]) * 1e6
     else:
         figures["wake_invalid_codes"] = invalid
     figures["power_mw"] = measure.average_power_mw(time, idd, supply, ready_at, time[-1])

@@ -228,7 +228,7 @@ def level_code(n):
     return 4 + 8 * (n % 32)
 
 
-def staircase_case(folder, off=None, end=END, supply=SUPPLY, levels=32):
+def staircase_case(folder, off=None, end=END, supply=SUPPLY, levels=32, release=RELEASE):
     """Sample n is taken on the falling clk edge of cycle n, its code shows from the rising edge n + 5."""
     off = off or {}
     cycles = int(end / PERIOD) + 2
@@ -244,11 +244,11 @@ def staircase_case(folder, off=None, end=END, supply=SUPPLY, levels=32):
             for k in range(8)}
     signals = {
         "clk": steps(0.0, clk, 1e-9),
-        "pd": steps(supply, [(RELEASE, 0.0)], 1e-9),
+        "pd": steps(supply, [(release, 0.0)], 1e-9),
         "ready": steps(0.0, [(READY, supply)], 1e-9),
         **bits,
         "vin": steps(vin[0][1], vin, 2e-9),
-        "idd": steps(-1e-6, [(RELEASE, -0.40e-3), (IDD_STEP, -0.50e-3)], 1e-9),
+        "idd": steps(-1e-6, [(release, -0.40e-3), (IDD_STEP, -0.50e-3)], 1e-9),
     }
     log = f"Circuit: staircase\nsupply_v = {supply}\nlevels = {levels}\n"
     write_record(folder, "staircase.dat", signals, end, log)
@@ -265,7 +265,8 @@ def test_staircase_correct_case(tmp_path):
     assert code == 0, error
     assert figures["code_error_lsb"] == 0
     assert figures["judged_samples"] == 40
-    assert figures["wake_us"] == pytest.approx((READY - RELEASE + PERIOD) * 1e6, abs=1e-6)
+    # the last rising clk edge before the release is at 500 ns
+    assert figures["wake_us"] == pytest.approx((READY - PERIOD) * 1e6, abs=1e-6)
     assert "wake_invalid_codes" not in figures
     assert figures["power_mw"] == pytest.approx(expected_power(), rel=1e-4)
 
@@ -275,7 +276,7 @@ def test_staircase_code_off_by_one_keeps_wake(tmp_path):
     code, figures, error = run_post("staircase", tmp_path)
     assert code == 0, error
     assert figures["code_error_lsb"] == 1
-    assert figures["wake_us"] == pytest.approx(4.985, abs=1e-6)
+    assert figures["wake_us"] == pytest.approx(4.505, abs=1e-6)
 
 
 def test_staircase_code_off_by_two_drops_wake(tmp_path):
@@ -285,6 +286,19 @@ def test_staircase_code_off_by_two_drops_wake(tmp_path):
     assert figures["code_error_lsb"] == 2
     assert "wake_us" not in figures
     assert figures["wake_invalid_codes"] == 1
+
+
+def test_staircase_wake_counts_from_the_edge_before_release(tmp_path):
+    staircase_case(tmp_path, release=1.499e-6)
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code == 0, error
+    assert figures["wake_us"] == pytest.approx((READY - 1.0e-6) * 1e6, abs=1e-6)
+
+
+def test_staircase_release_before_any_clk_edge_fails(tmp_path):
+    staircase_case(tmp_path, release=0.2e-6)
+    code, figures, error = run_post("staircase", tmp_path)
+    assert code != 0 and "no rising clk edge" in error
 
 
 def test_staircase_worst_code_is_taken_in_either_order(tmp_path):

@@ -1,0 +1,147 @@
+headroom: OTA open-loop gain and vds - vdsat of every amplifying device, outputs swept to vcm +- 0.15 V
+.include ../spice/ota.sp
+.include ../spice/bias.sp
+
+* supply and vcm through a real source impedance
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 0.5
+vcms vcm_s 0 0.6
+rcm vcm_s vcm 50
+ccm vcm 0 1n
+
+* bias awake from the start
+vpdb pdb_s 0 {vdd}
+rpdb pdb_s pdb 100
+xbias 0 pdb vbn vbnc vbp vbpc vcmref vcmi vdd 0 bias
+
+* amplify phase held: transfer switches closed, refresh and preset open
+vpht pht_s 0 {vdd}
+vphtb phtb_s 0 0
+vphr phr_s 0 0
+vphrb phrb_s 0 {vdd}
+vpre preset_s 0 0
+vpreb presetb_s 0 {vdd}
+rpht pht_s pht 100
+rphtb phtb_s phtb 100
+rphr phr_s phr 100
+rphrb phrb_s phrb 100
+rpre preset_s preset 100
+rpreb presetb_s presetb 100
+
+* OTA supply on its own meter
+vota vdd vdd_ota 0
+xdut inp inn outp outn vbn vbnc vbp vbpc vcmref vcm phr phrb pht phtb preset presetb vdd_ota 0
++ ota
+
+* MDAC amplify network and the next stage's capacitors
+xcfp inn outp cap_cmim w=11.55u l=11.55u
+xcfn inp outn cap_cmim w=11.55u l=11.55u
+xcsp inn vcm cap_cmim w=11.55u l=11.55u
+xcsn inp vcm cap_cmim w=11.55u l=11.55u
+xclp vcmi outp cap_cmim w=16.33u l=16.33u
+xcln vcmi outn cap_cmim w=16.33u l=16.33u
+cbfp outp 0 10f
+cbfn outn 0 10f
+cbsp vcm 0 20f
+cblp outp 0 20f
+cbln outn 0 20f
+
+* DC feedback through 1e8 H, open at the 100 Hz test frequency: each input sits at its
+* opposite output plus an offset, so the loop sets outp - outn = 2 x with the inputs at vcmi
+lfp outp dcp 1e8
+vofp inn dcp 0.05
+lfn outn dcn 1e8
+vofn inp dcn 0.05
+
+* CM loop at DC: the steady state of the switched-capacitor CMFB, whose main capacitors hold
+* vcm - vcmref, rebuilt from the output average and a level shift
+lsp outp avp 1e8
+lsn outn avn 1e8
+rsp avp avg 10meg
+rsn avn avg 10meg
+vlev avg cmt 0.25
+lcm cmt xdut.cmfb 1e8
+
+* 100 Hz drive straight onto the inputs, open at DC
+vacp acp 0 dc 0 ac 0.5
+vacn acn 0 dc 0 ac -0.5
+cacp acp inp 1
+cacn acn inn 1
+
+.control
+set num_threads=1
+op
+let shift = 0.6 - v(vcmref)
+alter vlev dc = shift
+op
+let shift = 0.6 - v(vcmref)
+alter vlev dc = shift
+let base = v(vcmi) - 0.6
+set base = "$&base"
+
+setplot const
+let gain_min = 1000
+let margin_min = 1
+let swing_max = 0
+let idd_max = 0
+
+* switches are left out: they work in triode
+foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
+  let offset_p = $base - $x
+  let offset_n = $base + $x
+  alter vofp dc = offset_p
+  alter vofn dc = offset_n
+  op
+  set swing = "$&v(outp)"
+  set swing_n = "$&v(outn)"
+  set idd = "$&i(vota)"
+  setplot const
+  let swing_now = abs($swing - $swing_n) / 2
+  if swing_now > swing_max
+    let swing_max = swing_now
+  end
+  let idd_now = $idd
+  if idd_now > idd_max
+    let idd_max = idd_now
+  end
+  foreach device xmip xmin xmcp xmcn xmtf xmtc xmncp xmncn xmnsp xmnsn
+    let margin = abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - @n.xdut.{$device}.nsg13_lv_nmos[vdss]
+    if margin < margin_min
+      let margin_min = margin
+      set worst = "$device at $x"
+    end
+  end
+  foreach device xmpsp xmpsn xmpcp xmpcn
+    let margin = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - @n.xdut.{$device}.nsg13_lv_pmos[vdss]
+    if margin < margin_min
+      let margin_min = margin
+      set worst = "$device at $x"
+    end
+  end
+  ac lin 1 100 100
+  let gain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
+  set gain = "$&gain"
+  setplot const
+  let gain_now = $gain
+  if gain_now < gain_min
+    let gain_min = gain_now
+  end
+end
+
+let gain_min_db = gain_min
+let margin_min_mv = margin_min * 1000
+let swing_max_mv = swing_max * 1000
+
+* a sweep that never reached the full swing proves nothing
+if swing_max_mv < 149
+  let gain_min_db = -999
+  let margin_min_mv = -999
+end
+let ota_current_ua = idd_max * 1e6
+echo "gain_min_db = $&gain_min_db"
+echo "margin_min_mv = $&margin_min_mv"
+echo "swing_max_mv = $&swing_max_mv"
+echo "ota_current_ua = $&ota_current_ua"
+echo "least margin: $worst"
+.endc
+.end

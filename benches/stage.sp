@@ -1,0 +1,79 @@
+stage: first MDAC residue settling after a full-scale step, against the same step held 1 us
+.include ../spice/tgate.sp
+.include ../spice/comparator.sp
+.include ../spice/ota.sp
+.include ../spice/bias.sp
+.include ../spice/clkgen.sp
+.include ../spice/sha.sp
+.include ../spice/mdac.sp
+
+.param period=500n vref=0.3
+
+* two copies of SHA, MDAC1 and MDAC2: one on the normal clock, one whose clock stays high
+* for 1.1 us from 2600 ns, so that MDAC1's amplify phase is held and gives the final value
+.include chain.sp
+
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 0.5
+
+* references: 50 ohm driver with the board's 1 nF decoupling
+vrp vrefp_s 0 0.75
+vrn vrefn_s 0 0.45
+vcm vcm_s 0 0.6
+rrp vrefp_s vrefp 50
+rrn vrefn_s vrefn 50
+rcm vcm_s vcm 50
+crp vrefp 0 1n
+crn vrefn 0 1n
+ccm vcm 0 1n
+
+* pd low from the start; the CMFB preset held for the first two cycles as the logic does
+vpd pd 0 0
+vpdb pdb_s 0 {vdd}
+rpdb pdb_s pdb 100
+vps preset_s 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
+vpsb presetb_s 0 pwl(0 0 1100n 0 1101n {vdd})
+rps preset_s preset 100
+rpsb presetb_s presetb 100
+
+xbias pd pdb vbn vbnc vbp vbpc vcmref vcmi vdd 0 bias
+
+* clocks, 1 ns edges through 100 ohm
+vclk clk_s 0 pulse(0 {vdd} 100n 1n 1n 249n {period})
+vclkh clkh_s 0 pwl(0 0 100n 0 101n {vdd} 350n {vdd} 351n 0 600n 0 601n {vdd} 850n {vdd} 851n 0
++ 1100n 0 1101n {vdd} 1350n {vdd} 1351n 0 1600n 0 1601n {vdd} 1850n {vdd} 1851n 0
++ 2100n 0 2101n {vdd} 2350n {vdd} 2351n 0 2600n 0 2601n {vdd} 3700n {vdd} 3701n 0)
+rclk clk_s clk 100
+rclkh clkh_s clkh 100
+
+* input: -0.29 V to +0.29 V differential, stepped in the hold phase before the cycle
+* that starts at 2100 ns, through 100 ohm and 10 pF per side
+vip vinp_s 0 pwl(0 0.455 1975n 0.455 1976n 0.745)
+vin vinn_s 0 pwl(0 0.745 1975n 0.745 1976n 0.455)
+rip vinp_s vinp 100
+rin vinn_s vinn 100
+cip vinp 0 10p
+cin vinn 0 10p
+
+xnormal vinp vinn clk pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref vcmi
++ s1p s1n p1 vdd 0 chain
+xheld vinp vinn clkh pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref vcmi
++ h1p h1n p1h vdd 0 chain
+
+.control
+set num_threads=1
+save vdd_s p1 s1p s1n h1p h1n
+tran 0.5n 3700n 0 0.5n
+let half = vdd_s[0]/2
+meas tran amp_start when p1=half rise=1 from=2500n
+let amp_start_ns = amp_start*1e9
+echo "amp_start_ns = $&amp_start_ns"
+let vres = s1p - s1n
+let vres_held = h1p - h1n
+meas tran residue_end find vres at=3000n
+meas tran residue_held find vres_held at=3600n
+set wr_singlescale
+set wr_vecnames
+wrdata stage.dat vres vres_held
+.endc
+.end

@@ -1,0 +1,55 @@
+Bias generator design failures
+==============================
+
+Cascode bias tracking
+---------------------
+
+With one long or one short diode the source device's margin spread from 45 to 100 mV
+over the corners with the wrong temperature slope. A series stack of short devices over
+a triode replica of the source brought the spread to 15 mV (nMOS) and 5 mV (pMOS). The
+cascode bias's own feed device then lost 13 mV of margin from 1.26 to 1.14 V through
+channel-length modulation, so it is cascoded too.
+
+vcmref offset
+-------------
+
+A half-width unit sat 8 mV above vbn because of its narrow-width threshold. vcmref got a
+full unit pair, and later a replica tail for the OTA's sake (see the OTA notes).
+
+Power-down leakage
+------------------
+
+The first PD switches left 231 nA at ff_1v26_85 against 200 nA, from the core's 8 µm
+device (90 nA), the vcmi buffer's mirror (70 nA) and the boost device (29 nA). A drain
+switch in the core, a clamp on the mirror node and the boost device's drain on the
+switched divider supply brought it to 34 nA.
+
+Start-up
+--------
+
+* With half a pMOS unit as the start-up's sense device, the injector let go early and the
+  core crept up from below, reaching 95 % after 0.58 µs. A 1u/4u sense device gives 0.15
+  to 0.36 µs.
+* A start-up leak gated by pdb drew 0.7 to 1.2 µA. Its gate now sits on the divider's
+  diode (58 to 174 nA).
+* With su preset high in PD, the pdb edge coupled it to 1.68 V. su is now held low in PD
+  and the injector has a series switch on pd.
+
+vcmi
+----
+
+* A supply ratio gives ±32.5 mV over the corners. Dividing against an nMOS diode gives
+  ±12.5 mV.
+* The top plates discharge in PD, and a 1:1 buffer needed 2.5 µs at ss_1v14_m40 to
+  recharge them. A 1:8 mirror and a boost device cut it to 1.38 µs.
+* 4 pF of decoupling let the top-plate switching kick vcmi by 1.18 mV at ff_1v26_85. 5 pF
+  keeps it under 0.94 mV.
+
+A unit contract that the OTA could not use
+------------------------------------------
+
+The bias and OTA were first designed in parallel to a contract of unit devices (nMOS 2u/1u,
+pMOS 4u/1u at 5 µA). That pMOS unit cannot leave the OTA its headroom at ss_1v14_85, so
+the OTA moved to weak-inversion units, and with the first bias it drew 217 µA and railed
+(stage bench at tt: residue −31 mV where +280 mV was due). The bias was then re-targeted
+to the OTA's units.

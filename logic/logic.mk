@@ -1,0 +1,72 @@
+# Correction logic: Icarus image, synthesis, SPICE netlist and tests
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+LOGIC_BUILD := build/logic
+LOGIC_RTL := rtl/polstep_dec.sv
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+STDCELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+RESET_DIR := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(LOGIC_BUILD))
+
+# Icarus parses the kit's specify blocks and warns once for every ifnone edge path, so
+# those lines are dropped from its log; every other message is shown.
+ICARUS_NOISE := sorry: ifnone with an edge-sensitive path is not supported
+IVERILOG = iverilog -g2012
+
+# $(call icarus,TOP,OUTPUT,SOURCES)
+define icarus
+@mkdir -p $(dir $(2))
+@$(IVERILOG) -s $(1) -o $(2) $(3) $(STDCELL_VERILOG) > $(2).log 2>&1 \
+	|| { grep -v '$(ICARUS_NOISE)' $(2).log >&2; rm -f $(2); exit 1; }
+@grep -v '$(ICARUS_NOISE)' $(2).log >&2 || true
+endef
+
+# $(call run_bench,IMAGE,SUMMARY): fails on a non-zero exit, on any error or failure line,
+# and when the summary line the bench ends with is missing
+define run_bench
+@cd $(dir $(1)) && vvp -n $(notdir $(1)) > $(notdir $(1:.vvp=.out)) 2>&1; status=$$?; \
+	cat $(notdir $(1:.vvp=.out)); \
+	if [ $$status -ne 0 ] \
+		|| grep -Eq '^(ERROR|FATAL|FAIL|VVP error)' $(notdir $(1:.vvp=.out)) \
+		|| ! grep -Eq '^$(2)$$' $(notdir $(1:.vvp=.out)); then \
+		echo "$(notdir $(1:.vvp=)): failed" >&2; exit 1; \
+	fi
+endef
+
+.PHONY: logic logic-test logic-reset
+
+logic: $(LOGIC_BUILD)/polstep_dec.vvp $(LOGIC_BUILD)/polstep_dec.v $(LOGIC_BUILD)/polstep_dec.sp
+
+# image for d_cosim
+$(LOGIC_BUILD)/polstep_dec.vvp: $(LOGIC_RTL) logic/polstep_dec_cosim.sv
+	$(call icarus,polstep_dec_cosim,$@,$^)
+
+# synthesis
+$(LOGIC_BUILD)/polstep_dec.v: $(LOGIC_RTL) logic/synth.tcl
+	@mkdir -p $(LOGIC_BUILD)
+	yosys -q -l $(LOGIC_BUILD)/synth.log -c logic/synth.tcl
+
+# standard-cell subcircuit
+$(LOGIC_BUILD)/polstep_dec.sp: $(LOGIC_BUILD)/polstep_dec.v logic/netlist_spice.py
+	python3 logic/netlist_spice.py --cells $(STDCELL_SPICE) $< $@
+
+# testbenches
+$(LOGIC_BUILD)/tests/reset_tb.vvp: $(LOGIC_RTL) tests/logic/reset_tb.sv
+	$(call icarus,reset_tb,$@,$^)
+
+$(LOGIC_BUILD)/tests/dec_tb.vvp: $(LOGIC_RTL) tests/logic/dec_tb.sv
+	$(call icarus,dec_tb,$@,$^)
+
+logic-test: $(LOGIC_BUILD)/tests/reset_tb.vvp $(LOGIC_BUILD)/tests/dec_tb.vvp
+	$(call run_bench,$(LOGIC_BUILD)/tests/reset_tb.vvp,reset_unknown = 0)
+	$(call run_bench,$(LOGIC_BUILD)/tests/dec_tb.vvp,failures = 0)
+
+# reset figure for signoff: one line, and a non-zero exit only when the simulation did not run
+logic-reset:
+	$(call icarus,reset_tb,$(RESET_DIR)/reset_tb.vvp,$(LOGIC_RTL) tests/logic/reset_tb.sv)
+	@cd $(RESET_DIR) && vvp -n reset_tb.vvp > reset_tb.out 2>&1; \
+	if grep -Eq '^(ERROR|VVP error)' reset_tb.out || ! grep -Eq '^reset_unknown = [0-9]+$$' reset_tb.out; then \
+		cat reset_tb.out >&2; echo "reset_tb did not run to its end" >&2; exit 1; \
+	fi; \
+	grep -E '^reset_unknown = [0-9]+$$' reset_tb.out

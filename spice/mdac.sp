@@ -1,0 +1,62 @@
+* 1.5-bit flip-around MDAC: residue = 2 vin - d Vref, d in {-1, 0, +1}.
+* Cs = Cf = 200 fF cap_cmim per side. Samples in ps (top plates opened first by pse)
+* and amplifies in pa. The two comparators latch when pse falls and hold through pa.
+.subckt mdac vinp vinn voutp voutn vrefp vrefn vcm vcmi ps psb pse pseb pa pab
++ preset presetb vbn vbnc vbp vbpc vcmref dl dh vdda vssa
+
+* capacitors, top plates on the OTA inputs
+* equal Cs and Cf: 200 fF keeps the ratio error at 0.087 % (3 sigma budget 0.19 LSB DNL)
+xcsp tn bsp cap_cmim w=11.55u l=11.55u
+xcfp tn bfp cap_cmim w=11.55u l=11.55u
+xcsn tp bsn cap_cmim w=11.55u l=11.55u
+xcfn tp bfn cap_cmim w=11.55u l=11.55u
+* bottom-plate parasitic estimate, 5 %
+cbsp bsp vssa 10f
+cbfp bfp vssa 10f
+cbsn bsn vssa 10f
+cbfn bfn vssa 10f
+
+* sample
+xssp vinp bsp ps psb vdda vssa tgate
+xsfp vinp bfp ps psb vdda vssa tgate
+xssn vinn bsn ps psb vdda vssa tgate
+xsfn vinn bfn ps psb vdda vssa tgate
+xstp tn vcmi pse pseb vdda vssa tgate wn=1u wp=2u
+xstn tp vcmi pse pseb vdda vssa tgate wn=1u wp=2u
+* output reset while sampling, so each residue starts from zero
+xsrs voutp voutn ps psb vdda vssa tgate wn=1u wp=2u
+
+* amplify: Cf onto the outputs
+xafp bfp voutp pa pab vdda vssa tgate
+xafn bfn voutn pa pab vdda vssa tgate
+
+* sub-ADC at +-Vref/4
+* the low comparator is the same cell with its references swapped
+xch vinp vinn vrefp vrefn pseb dh dhn vdda vssa comparator na=4 nb=1 wr=0.89u
+xcl vinp vinn vrefn vrefp pseb dl dln vdda vssa comparator na=4 nb=1 wr=0.89u
+
+* DAC decode
+* an enable rises only once its comparator has decided (one of its outputs high), so Cs
+* never sees a wrong reference while a slow decision is still resolving
+xgup upb pa dh vdda vssa sg13g2_nand2_1
+xgdn dnb pa dln vdda vssa sg13g2_nand2_1
+xgmd midb pa dl dhn vdda vssa sg13g2_nand3_1
+xiup up upb vdda vssa sg13g2_inv_1
+xidn dn dnb vdda vssa sg13g2_inv_1
+ximd mid midb vdda vssa sg13g2_inv_1
+
+* DAC switches: up subtracts Vref, dn adds it, mid shorts the two Cs bottom plates
+xrup1 bsp vrefp up upb vdda vssa tgate
+xrup2 bsn vrefn up upb vdda vssa tgate
+xrdn1 bsp vrefn dn dnb vdda vssa tgate
+xrdn2 bsn vrefp dn dnb vdda vssa tgate
+xrmd bsp bsn mid midb vdda vssa tgate
+
+xota tp tn voutp voutn vbn vbnc vbp vbpc vcmref vcm ps psb pa pab preset presetb vdda vssa ota
+
+* wire load estimate
+cwtp tp vssa 5f
+cwtn tn vssa 5f
+cwop voutp vssa 10f
+cwon voutn vssa 10f
+.ends mdac

@@ -1,0 +1,35 @@
+* Flip-around sample-and-hold, 200 fF cap_cmim per side, bottom-plate sampling.
+* Tracks in p1 and holds in p2. The capacitor that samples vinp sits on the OTA's inn
+* input, so that turning its bottom plate onto outp closes a negative loop.
+.subckt sha vinp vinn voutp voutn vcmi vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
++ preset presetb vbn vbnc vbp vbpc vcmref vdda vssa
+
+* hold capacitors
+* 200 fF: kT/C of 0.23 mV rms input-referred at ff_1v26_85, inside the noise budget
+xchp tn bp cap_cmim w=11.55u l=11.55u
+xchn tp bn cap_cmim w=11.55u l=11.55u
+* bottom-plate parasitic estimate, 5 %
+cbpp bp vssa 10f
+cbpn bn vssa 10f
+
+* track
+xsip vinp bp p1 p1b vdda vssa tgate
+xsin vinn bn p1 p1b vdda vssa tgate
+* top plates to vcmi, opened first by the early phase
+xstp tn vcmi p1e p1eb vdda vssa tgate wn=1u wp=2u
+xstn tp vcmi p1e p1eb vdda vssa tgate wn=1u wp=2u
+* output reset while tracking, so each hold starts from zero and no sample remembers the last
+xsrs voutp voutn p1 p1b vdda vssa tgate wn=1u wp=2u
+
+* hold: bottom plates onto the outputs
+xshp bp voutp p2 p2b vdda vssa tgate
+xshn bn voutn p2 p2b vdda vssa tgate
+
+xota tp tn voutp voutn vbn vbnc vbp vbpc vcmref vcm p1 p1b p2 p2b preset presetb vdda vssa ota
+
+* wire load estimate
+cwtp tp vssa 5f
+cwtn tn vssa 5f
+cwop voutp vssa 10f
+cwon voutn vssa 10f
+.ends sha
