@@ -3,9 +3,10 @@ logic_cells: synthesised correction logic in power-down, wake-up and a static co
 
 .param period=500n
 
-* Every node gets 1 pA/V to ground. Without it the solver stalled on the first clock edge
-* after release at ss_1v14_m40, where the cells' internal nodes see only femtoamperes.
-* It adds about 1.5 nA to idd_pd at that corner and less than 0.2 % at ff_1v26_85.
+* Every node gets 1 pA/V to ground. Without it the solver crawled at ss_1v14_m40, where
+* the cells' internal nodes see only femtoamperes, and stopped on a clock edge there
+* ("timestep too small"). It adds about 1.5 nA to idd_pd at that corner and 0.2 % at
+* ff_1v26_85.
 .option rshunt=1e12
 
 vdd vddd 0 {vdd}
@@ -16,6 +17,10 @@ vclk clk_s 0 pulse(0 {vdd} {period-0.5n} 1n 1n {period/2-1n} {period})
 rclk clk_s clk 100
 vpd pd_s 0 pwl(0 {vdd} 1.9985u {vdd} 1.9995u 0)
 rpd pd_s pd 100
+
+* input wire loads from the pins to the logic
+cclk clk 0 10f
+cpd pd 0 10f
 
 * decisions d = 2 1 0 2 0 1 and flash 1, so the code is 179
 vhigh high 0 {vdd}
@@ -67,13 +72,16 @@ meas tran preset_pd_v min v(preset) from=0.1u to=1.95u
 
 * wake-up
 * Each time is the first sample at which its condition holds, 1 s when it never does, so
-* a missing edge gives a huge count and no measure can fail.
+* a missing edge gives a huge count and no measure can fail. e1 is the first sample
+* interval in which clk rises with pd low.
 let half = vecmax(v(vddd)) / 2
 let released = v(pd) lt half
 let clk_high = v(clk) gt half
 let ready_high = v(ready) gt half
 let preset_low = v(preset) lt half
-let t_e1 = vecmin(time + 1 - clk_high * released)
+let n = length(time)
+let clk_rises = clk_high[1,n-1] * (1 - clk_high[0,n-2]) * released[1,n-1]
+let t_e1 = vecmin(time[1,n-1] + 1 - clk_rises)
 let t_ready = vecmin(time + 1 - ready_high * released)
 let t_preset = vecmin(time + 1 - preset_low * released)
 let ready_periods = floor((t_ready - t_e1) / 500n + 0.25)

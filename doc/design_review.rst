@@ -41,9 +41,11 @@ Findings of the plan's review
        a rising clk edge.
      - Analog wake within 1.75 µs, ``ready`` 8 periods after the first rising edge after
        pd falls.
-     - ``staircase`` releases pd 2 ns before a rising edge and counts the wake time from
-       the rising edge before the release; ``make wake`` at tt_1v20_27 with pd released 1
-       ns before and 1 ns after an edge (see Wake runs below).
+     - ``staircase`` in CI releases pd 2 ns before a rising edge and counts the wake time
+       from the rising edge before the release (4.50 µs at tt_1v20_27 and ff_1v26_85).
+       ``logic_cells`` releases pd 1 ns before the edge that must count as e1 on the
+       standard cells (8 periods at every corner). The ``make wake`` runs at ±1 ns
+       (``--at pd_lead=1n`` and ``pd_lead=-1n``) have not been run yet.
    * - 4
      - high
      - The CMFB capacitors lose their charge in PD, and the output CM starts about 0.25 V
@@ -95,3 +97,58 @@ Findings of the plan's review
      - One reviewer took the Cs/Cf ratio of one half-circuit.
      - None.
      - Model DNL with mismatch, once the model exists (listed in signoff/pending).
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - What we did
+     - Covered by
+   * - 1
+     - Standard-cell leakage alone could pass the 2 µA power-down limit at ff_1v26_85,
+       from about 50 flip-flops at a 0.16 V threshold.
+     - The logic is synthesised to the kit's cells and simulated as their SPICE netlists,
+       so its leakage counts on transistors.
+     - The case holds. ``logic_cells`` gives 1.46 µA for the logic alone at ff_1v26_85
+       (55 nA at tt_1v20_27), and ``powerdown`` 2.51 µA for the macro there, so
+       powerdown_current is listed in signoff/pending. The header and clamps are not
+       built yet.
+   * - 2
+     - The OTA offsets of the SHA and MDAC1 are not cancelled, because the top plates are
+       sampled to vcmi, and shift every code.
+     - Not fixed yet. Cancelling it means sampling the top plates at each OTA's own
+       virtual ground, which changes the SHA, the MDAC and the OTA's input common mode.
+     - The case holds. ``offset`` prints the input-referred offset of SHA plus MDAC1
+       with a zero input. Over 30 mismatch samples at tt_1v20_27 it is about 1.3 LSB at 1
+       sigma, against the project row offset (±1 LSB at 3 sigma), which is listed in
+       signoff/pending.
+   * - 3
+     - One pd phase in the wake bench can hide the shortest settling time.
+     - ``staircase`` releases pd 2 ns before a rising clk edge, so the first sample that
+       ``ready`` vouches for comes 1.75 µs after release, the least time. The wake time
+       is counted from the rising edge before the release, which is the latest release
+       that leads to the same ``ready``.
+     - ``staircase`` in CI (row wake); ``make wake`` with ``pd_lead`` at +1 ns and −1 ns.
+
+Departures from the plan
+------------------------
+
+* The OTA draws 25 µA, not 60 µA. The MDAC1 loop crosses over at 10 to 19 MHz (``loop``),
+  which with β = 0.45 is an OTA bandwidth of at least 23 MHz, and the stage settles to
+  a few thousandths of an LSB in 220 ns.
+* The OTA's devices are weak-inversion units (pMOS 64u/1u and nMOS 4u/2u per 5 µA), not
+  the plan's strong-inversion ones, because the plan's pMOS unit leaves no headroom at the
+  top of the swing at ss_1v14_85. Each output carries a 300 fF cap_cmim, which brings the
+  SHA hold and MDAC6 from 51° and 56° to 67° at ss_1v14_m40.
+* The bias is threshold-referenced (Iu = Vgs/R), not a constant-gm reference. The
+  constant-gm core reached 7.2 µA at ff_1v26_85, where the OTA's nMOS source and cascode
+  then lack 8 mV of headroom at the bottom of the swing.
+* The transmission-gate rule (one device with 150 mV of overdrive at every node voltage)
+  cannot hold at mid-rail at ss_1v14_m40 with 1.14 V and the sg13_lv thresholds. The gates
+  are sized for resistance instead (17 kΩ for 2u/4u at 0.6 V there), and the stage and
+  loop benches carry that resistance.
