@@ -53,3 +53,26 @@ pMOS 4u/1u at 5 µA). That pMOS unit cannot leave the OTA its headroom at ss_1v1
 the OTA moved to weak-inversion units, and with the first bias it drew 217 µA and railed
 (stage bench at tt: residue −31 mV where +280 mV was due). The bias was then re-targeted
 to the OTA's units.
+
+After the re-target
+-------------------
+
+* The constant-gm core, re-sized to the OTA's units, reached 7.2 µA at ff_1v26_85, where
+  the OTA's nMOS source and cascode then have 102 mV between them at the bottom of the
+  swing and need 110 mV. The core is now threshold-referenced (Iu = vbn/R), 4.19 to
+  5.61 µA over the corners.
+* A diode over rppd for vbnc and vbpc does not track process, because the I·R drop
+  follows vbn. Stacks at L = 1 µm (nMOS) and 0.25 µm (pMOS) over triode replicas are used.
+* A follower from the replica tail's drain to vcmref could not cover both ff_1v26_85 and
+  ss_1v14_m40 (the replica input went into triode). vcmref now comes from a folded
+  replica loop with 1 pF of cap_cmim.
+* A folding pMOS gated on the replica tail node gave a second stable state at
+  ss_1v14_m40 (drain at vdd, vcmref at 0). Its gate is now driven by its own follower of
+  vcmi.
+* A 32 µm single-finger pMOS used as a start-up sense carried 0.15 µA where 8 × 4 µm
+  fingers carry 5.3 µA, and left a second operating point. Fingers stay at 10 µm or less.
+* Start-up with 13.4 pF of OTA gates on vbp took 1.1 to 2 µs and overshot 6 times when
+  vbp was pulled hard. Three injectors that each let go near the final point and a
+  full-unit vbp diode give 0.37 to 0.89 µs (startup bench, CI run of 2026-12-23).
+* Still open: vcmref takes 1.5 µs to come within 2 mV at ss_1v14_85, which shows as the
+  12 mV wake common-mode error at tt_1v20_27 (listed in signoff/pending).
