@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_27
 CONFIG := signoff/polstep.toml
 PYTHON ?= python3
 
-.PHONY: all test stage wake staircase bench signoff clean
+.PHONY: all test stage wake staircase bench signoff layout clean
 
 all: logic
 
@@ -27,6 +27,10 @@ wake: logic
 
 staircase: logic
 	signoff sim $(CONFIG) staircase --corner $(CORNER)
+
+# drawn cells of the first MDAC stage, into build/layout
+layout:
+	$(PYTHON) layout/draw.py build/layout
 
 signoff: logic
 	signoff run $(CONFIG)
