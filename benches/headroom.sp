@@ -12,7 +12,7 @@ ccm vcm 0 1n
 * bias awake from the start
 vpdb pdb_s 0 {vdd}
 rpdb pdb_s pdb 100
-xbias 0 pdb vbn vbnc vbp vbpc vcmref vcmi vdd 0 bias
+xbias 0 pdb vbn vbnc vbp vbpc vcmref vcm vdd 0 bias
 
 * amplify phase held: transfer switches closed, refresh and preset open
 vpht pht_s 0 {vdd}
@@ -33,13 +33,14 @@ vota vdd vdd_ota 0
 xdut inp inn outp outn vbn vbnc vbp vbpc vcmref vcm phr phrb pht phtb preset presetb vdd_ota 0
 + ota
 
-* MDAC amplify network and the next stage's capacitors
+* MDAC amplify network and the next stage's capacitors, whose top plates sit on its own
+* OTA's outputs near vcm
 xcfp inn outp cap_cmim w=11.55u l=11.55u
 xcfn inp outn cap_cmim w=11.55u l=11.55u
 xcsp inn vcm cap_cmim w=11.55u l=11.55u
 xcsn inp vcm cap_cmim w=11.55u l=11.55u
-xclp vcmi outp cap_cmim w=16.33u l=16.33u
-xcln vcmi outn cap_cmim w=16.33u l=16.33u
+xclp vcm outp cap_cmim w=16.33u l=16.33u
+xcln vcm outn cap_cmim w=16.33u l=16.33u
 cbfp outp 0 10f
 cbfn outn 0 10f
 cbsp vcm 0 20f
@@ -47,11 +48,12 @@ cblp outp 0 20f
 cbln outn 0 20f
 
 * DC feedback through 1e8 H, open at the 100 Hz test frequency: each input sits at its
-* opposite output plus an offset, so the loop sets outp - outn = 2 x with the inputs at vcmi
+* opposite output plus an offset, so the loop sets outp - outn = 2 x with the inputs at the
+* output CM, as after the sampling phase
 lfp outp dcp 1e8
-vofp inn dcp 0.05
+vofp inn dcp 0
 lfn outn dcn 1e8
-vofn inp dcn 0.05
+vofn inp dcn 0
 
 * CM loop at DC: the steady state of the switched-capacitor CMFB, whose main capacitors hold
 * vcm - vcmref, rebuilt from the output average and a level shift
@@ -76,19 +78,24 @@ alter vlev dc = shift
 op
 let shift = 0.6 - v(vcmref)
 alter vlev dc = shift
-let base = v(vcmi) - 0.6
-set base = "$&base"
 
 setplot const
 let gain_min = 1000
 let margin_min = 1
 let swing_max = 0
 let idd_max = 0
+let tail_vds = 10
+let tail_margin = 10
+
+* The sweep's operating points run at reltol 1e-3. At 1e-4 the point x = 0.1 failed at
+* tt_1v20_27 with the inputs at vcm, and the transient fallback railed both outputs
+option reltol=1e-3
+let off_point = 0
 
 * switches are left out: they work in triode
 foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
-  let offset_p = $base - $x
-  let offset_n = $base + $x
+  let offset_n = $x
+  let offset_p = -offset_n
   alter vofp dc = offset_p
   alter vofn dc = offset_n
   op
@@ -100,6 +107,9 @@ foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
   if swing_now > swing_max
     let swing_max = swing_now
   end
+  if abs(swing_now - abs($x)) > 0.005
+    let off_point = 1
+  end
   let idd_now = $idd
   if idd_now > idd_max
     let idd_max = idd_now
@@ -110,6 +120,14 @@ foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
       let margin_min = margin
       set worst = "$device at $x"
     end
+  end
+  let tail_vds_now = @n.xdut.xmtf.nsg13_lv_nmos[vds]
+  let tail_margin_now = tail_vds_now - @n.xdut.xmtf.nsg13_lv_nmos[vdss]
+  if tail_vds_now < tail_vds
+    let tail_vds = tail_vds_now
+  end
+  if tail_margin_now < tail_margin
+    let tail_margin = tail_margin_now
   end
   foreach device xmpsp xmpsn xmpcp xmpcn
     let margin = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - @n.xdut.{$device}.nsg13_lv_pmos[vdss]
@@ -132,8 +150,8 @@ let gain_min_db = gain_min
 let margin_min_mv = margin_min * 1000
 let swing_max_mv = swing_max * 1000
 
-* a sweep that never reached the full swing proves nothing
-if swing_max_mv < 149
+* a sweep that never reached the full swing, or missed a point's swing, proves nothing
+if swing_max_mv < 149 or off_point > 0
   let gain_min_db = -999
   let margin_min_mv = -999
 end
@@ -142,6 +160,10 @@ echo "gain_min_db = $&gain_min_db"
 echo "margin_min_mv = $&margin_min_mv"
 echo "swing_max_mv = $&swing_max_mv"
 echo "ota_current_ua = $&ota_current_ua"
+let tail_vds_mv = tail_vds * 1000
+let tail_margin_mv = tail_margin * 1000
+echo "tail_vds_mv = $&tail_vds_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
 echo "least margin: $worst"
 .endc
 .end

@@ -1,4 +1,4 @@
-startup: bias generator released from power-down with seven OTAs and their top-plate switches as load
+startup: bias generator released from power-down with seven OTAs in their sampling loops as load
 .include ../spice/tgate.sp
 .include ../spice/ota.sp
 .include ../spice/bias.sp
@@ -15,7 +15,7 @@ vpd pd_s 0 pwl(0 {vdd} 500n {vdd} 501n 0)
 rpd pd_s pd 100
 xpdb pdb pd vdd 0 sg13g2_inv_1
 
-xbias pd pdb vbn vbnc vbp vbpc vcmref vcmi vddb 0 bias
+xbias pd pdb vbn vbnc vbp vbpc vcmref vcm vddb 0 bias
 
 * vcm through 50 ohm with the board's 1 nF
 vcm vcm_s 0 0.6
@@ -42,11 +42,12 @@ rp1eb p1eb_s p1eb 100
 rp2e p2e_s p2e 100
 rp2eb p2eb_s p2eb 100
 
-* one stage as the bias sees it: top plates switched onto vcmi, the OTA on the top plates,
-* and the next stage's capacitors on its outputs
-.subckt stage vcmi en enb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdda vssa
-xstp tp vcmi en enb vdda vssa tgate wn=1u wp=2u
-xstn tn vcmi en enb vdda vssa tgate wn=1u wp=2u
+* one stage as the bias sees it: the top plates switched onto the OTA's own outputs in the
+* sampling phase, so that it settles in unity feedback, and the next stage's capacitors on
+* its outputs
+.subckt stage en enb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdda vssa
+xstp tp outn en enb vdda vssa tgate wn=1u wp=2u
+xstn tn outp en enb vdda vssa tgate wn=1u wp=2u
 ctp tp vssa 400f
 ctn tn vssa 400f
 xota tp tn outp outn vbn vbnc vbp vbpc vcmref vcm phl phh phl phh preset presetb vdda vssa ota
@@ -55,21 +56,21 @@ con outn vssa 450f
 .ends stage
 
 * SHA and the even MDACs sample in p1, the odd MDACs in p2
-xsha vcmi p1e p1eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
-xm1 vcmi p2e p2eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
-xm2 vcmi p1e p1eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
-xm3 vcmi p2e p2eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
-xm4 vcmi p1e p1eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
-xm5 vcmi p2e p2eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
-xm6 vcmi p1e p1eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
+xsha p1e p1eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
+xm1 p2e p2eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
+xm2 p1e p1eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
+xm3 p2e p2eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
+xm4 p1e p1eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
+xm5 p2e p2eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
+xm6 p1e p1eb vbn vbnc vbp vbpc vcmref vcm phl phh preset presetb vdd 0 stage
 
 * reference units as the OTAs hold them: each source under its cascode, drains at vcm, and a
-* tail unit under an input device on vcmi
+* tail unit under an input device on vcm
 xprn prn vbnc prns 0 sg13_lv_nmos w=20u l=2u ng=4
 xprns prns vbn 0 0 sg13_lv_nmos w=4u l=2u ng=2
 xprp prp vbpc prps vdd sg13_lv_pmos w=32u l=0.25u ng=8
 xprps prps vbp vdd vdd sg13_lv_pmos w=64u l=1u ng=16
-xpri prt vcmi prtt 0 sg13_lv_nmos w=15u l=0.5u ng=3
+xpri prt vcm prtt 0 sg13_lv_nmos w=15u l=0.5u ng=3
 xprt prtt vcmref 0 0 sg13_lv_nmos w=2u l=1u
 vprn prn 0 0.6
 vprp prp 0 0.6
@@ -77,7 +78,7 @@ vprt prt 0 0.7
 
 .control
 set num_threads=1
-save vbn vbp vbnc vbpc vcmref vcmi vibias#branch vprn#branch vprp#branch vprt#branch
+save vbn vbp vbnc vbpc vcmref vibias#branch vprn#branch vprp#branch vprt#branch
 tran 1n 3u 0 2n
 
 let ibias = vibias#branch
@@ -90,7 +91,7 @@ meas tran idd_pd avg ibias from=300n to=500n
 let idd_pd_na = idd_pd*1e9
 print idd_pd_na
 
-* final values, averaged over the last clock period because of the top-plate kicks
+* final values, averaged over the last clock period because of the switching kicks
 meas tran active avg ibias from=2.5u to=3u
 meas tran iref_fin_n avg iref_n from=2.5u to=3u
 meas tran iref_fin_p avg iref_p from=2.5u to=3u
@@ -100,45 +101,54 @@ meas tran vbp_v avg vbp from=2.5u to=3u
 meas tran vbnc_v avg vbnc from=2.5u to=3u
 meas tran vbpc_v avg vbpc from=2.5u to=3u
 meas tran vcmref_v avg vcmref from=2.5u to=3u
-meas tran vcmi_v avg vcmi from=2.5u to=3u
 let active_ua = active*1e6
 let ref_n_ua = iref_fin_n*1e6
 let ref_p_ua = iref_fin_p*1e6
 let ref_t_ua = iref_fin_t*1e6
 print active_ua ref_n_ua ref_p_ua ref_t_ua
-print vbn_v vbp_v vbnc_v vbpc_v vcmref_v vcmi_v
+print vbn_v vbp_v vbnc_v vbpc_v vcmref_v
 
-* start-up: the last time either unit current is more than 5 % from its final value.
-* pd is high until 0.5 us, so that time is never before the release
+* settling of each output, as the last time it is outside its band. vbn and vbp are judged
+* by the unit currents they set (5 %), the cascode gates within 5 mV, and vcmref within 2 mV
+* because its error at the end of the preset passes almost whole to the output CM. pd is
+* high until 0.5 us, so no time is before the release
 let off_n = abs(iref_n - iref_fin_n) gt 0.05*iref_fin_n
 let off_p = abs(iref_p - iref_fin_p) gt 0.05*iref_fin_p
-let start_n = vecmax(off_n*time) - 500n
-let start_p = vecmax(off_p*time) - 500n
-let start_us = 0.5e6*(start_n + start_p + abs(start_n - start_p))
+let off_nc = abs(vbnc - vbnc_v) gt 5e-3
+let off_pc = abs(vbpc - vbpc_v) gt 5e-3
+let off_cr = abs(vcmref - vcmref_v) gt 2e-3
+let vbn_us = (vecmax(off_n*time) - 500n)*1e6
+let vbp_us = (vecmax(off_p*time) - 500n)*1e6
+let vbnc_us = (vecmax(off_nc*time) - 500n)*1e6
+let vbpc_us = (vecmax(off_pc*time) - 500n)*1e6
+let vcmref_us = (vecmax(off_cr*time) - 500n)*1e6
+print vbn_us vbp_us vbnc_us vbpc_us vcmref_us
+
+* bias start-up: the last of them
+let start_us = vbn_us
+if vbp_us > start_us
+  let start_us = vbp_us
+end
+if vbnc_us > start_us
+  let start_us = vbnc_us
+end
+if vbpc_us > start_us
+  let start_us = vbpc_us
+end
+if vcmref_us > start_us
+  let start_us = vcmref_us
+end
 print start_us
 
-* the tail unit also waits for vcmi, so it is timed on its own
+* the tail unit, on vcmref, within 5 %
 let off_t = abs(iref_t - iref_fin_t) gt 0.05*iref_fin_t
 let start_tail_us = (vecmax(off_t*time) - 500n)*1e6
 print start_tail_us
 
-* vcmi settling to 2 mV, its largest kick in the last clock period, and its error 5 ns before
-* the top plates open at the end of the last two early phases
-let off_cmi = abs(vcmi - vcmi_v) gt 2e-3
-let vcmi_us = (vecmax(off_cmi*time) - 500n)*1e6
-let vcmi_dev = abs(vcmi - vcmi_v)
-meas tran vcmi_kick max vcmi_dev from=2.5u to=3u
-let vcmi_kick_mv = vcmi_kick*1e3
-meas tran vcmi_open2 find vcmi at=2585n
-meas tran vcmi_open1 find vcmi at=2835n
-let error2 = abs(vcmi_open2 - vcmi_v)
-let error1 = abs(vcmi_open1 - vcmi_v)
-let vcmi_sample_mv = 0.5e3*(error1 + error2 + abs(error1 - error2))
-print vcmi_us vcmi_kick_mv vcmi_sample_mv
-
-* vcmref settling to 2 mV
-let off_cr = abs(vcmref - vcmref_v) gt 2e-3
-let vcmref_us = (vecmax(off_cr*time) - 500n)*1e6
-print vcmref_us
+* largest vcmref kick over the last clock period
+let vcmref_dev = abs(vcmref - vcmref_v)
+meas tran vcmref_kick max vcmref_dev from=2.5u to=3u
+let vcmref_kick_mv = vcmref_kick*1e3
+print vcmref_kick_mv
 .endc
 .end

@@ -16,10 +16,11 @@ xmcp fn vdda dn vssa sg13_lv_nmos w=1u l=0.5u
 xmcn fp vdda dp vssa sg13_lv_nmos w=1u l=0.5u
 
 * tail, 20 uA: half on vcmref, half on the CMFB gate
-* vcmref comes from a replica tail whose drain sits where this one does (vcmi less an input
-* vgs). The node moves from 0.27 V (ss_1v14_m40) to 0.45 V (ff_1v26_85), and a copy of vbn
-* at a fixed vds gave 15 mV of output CM error. Half the tail on the CMFB gate halves the CM
-* loop's crossover, which reached 87 MHz in the idle phase with the full tail
+* vcmref comes from a replica tail whose drain sits where this one does (vcm less an input
+* vgs), and a copy of vbn at a fixed vds gave 15 mV of output CM error. Half the tail on the
+* CMFB gate halves the CM loop's crossover, which reached 87 MHz in the idle phase with the
+* full tail. In unity feedback the tail's own conductance sets the CM loop gain (about 12).
+* L = 2 um gave less, as its gate loads the CMFB divider more than its conductance drops
 xmtf tail vcmref vssa vssa sg13_lv_nmos w=4u l=1u ng=2
 xmtc tail cmfb vssa vssa sg13_lv_nmos w=4u l=1u ng=2
 
@@ -81,19 +82,22 @@ xdtcm cmfb phtb cmfb vssa sg13_lv_nmos w=0.3u l=0.13u
 
 * preset: both switch sets closed, so the outputs go to vcm and the CMFB gate to vcmref
 * parallel devices rather than gates on the phases, so that no logic delay eats the
-* non-overlap
-xprtp rtp preset vcmref vssa sg13_lv_nmos w=0.3u l=0.13u
-xprtn rtn preset vcmref vssa sg13_lv_nmos w=0.3u l=0.13u
-xprbpn rbp preset vcm vssa sg13_lv_nmos w=0.3u l=0.13u
-xprbpp rbp presetb vcm vdda sg13_lv_pmos w=0.3u l=0.13u
-xprbnn rbn preset vcm vssa sg13_lv_nmos w=0.3u l=0.13u
-xprbnp rbn presetb vcm vdda sg13_lv_pmos w=0.3u l=0.13u
-xpttp rtp preset cmfb vssa sg13_lv_nmos w=0.3u l=0.13u
-xpttn rtn preset cmfb vssa sg13_lv_nmos w=0.3u l=0.13u
-xptbpn rbp preset outp vssa sg13_lv_nmos w=0.3u l=0.13u
-xptbpp rbp presetb outp vdda sg13_lv_pmos w=0.3u l=0.13u
-xptbnn rbn preset outn vssa sg13_lv_nmos w=0.3u l=0.13u
-xptbnp rbn presetb outn vdda sg13_lv_pmos w=0.3u l=0.13u
+* non-overlap. They are wide because the OTA's CM gain multiplies the main capacitors onto
+* vcmref: with 0.3 um devices the seven OTAs loaded it like 23 pF and it settled 1.6 us
+* after release at ss_1v14_85. Their charge at release stays on the outputs and the refresh
+* plates, which the refresh clears, except for about 1 mV on the CMFB gate
+xprtp rtp preset vcmref vssa sg13_lv_nmos w=1.2u l=0.13u
+xprtn rtn preset vcmref vssa sg13_lv_nmos w=1.2u l=0.13u
+xprbpn rbp preset vcm vssa sg13_lv_nmos w=2.4u l=0.13u
+xprbpp rbp presetb vcm vdda sg13_lv_pmos w=2.4u l=0.13u
+xprbnn rbn preset vcm vssa sg13_lv_nmos w=2.4u l=0.13u
+xprbnp rbn presetb vcm vdda sg13_lv_pmos w=2.4u l=0.13u
+xpttp rtp preset cmfb vssa sg13_lv_nmos w=1.2u l=0.13u
+xpttn rtn preset cmfb vssa sg13_lv_nmos w=1.2u l=0.13u
+xptbpn rbp preset outp vssa sg13_lv_nmos w=2.4u l=0.13u
+xptbpp rbp presetb outp vdda sg13_lv_pmos w=2.4u l=0.13u
+xptbnn rbn preset outn vssa sg13_lv_nmos w=2.4u l=0.13u
+xptbnp rbn presetb outn vdda sg13_lv_pmos w=2.4u l=0.13u
 
 * output load, 300 fF per side
 * at ss_1v14_m40 the transmission gates at mid-rail are near 17 kohm, which hides the next

@@ -74,5 +74,57 @@ After the re-target
 * Start-up with 13.4 pF of OTA gates on vbp took 1.1 to 2 µs and overshot 6 times when
   vbp was pulled hard. Three injectors that each let go near the final point and a
   full-unit vbp diode give 0.37 to 0.89 µs (startup bench, CI run of 2026-12-23).
-* Still open: vcmref takes 1.5 µs to come within 2 mV at ss_1v14_85, which shows as the
-  12 mV wake common-mode error at tt_1v20_27 (listed in signoff/pending).
+
+vcmi retired
+------------
+
+The OTAs now store their offsets in unity feedback, so their input common mode equals the
+output common mode, vcm, in every phase. The vcmi divider, its buffer and its 5 pF went,
+and the replica's input device and the fold's follower take their gates from vcm. The sp
+leak had been mirrored from the divider's diode; it now comes from a twin of xsu2 into its
+own diode, which is off in PD. With the inputs at 0.6 V the OTA tail keeps 227 mV of vds
+and 94 mV above its saturation voltage at ss_1v14_m40 (headroom bench).
+
+Start-up of every output
+------------------------
+
+bias_startup now ends when the last output has settled: vbn and vbp by the unit currents
+they set (5 %), vbnc and vbpc within 5 mV, and vcmref within 2 mV, because a vcmref error
+at the end of the preset passes almost whole to the output CM. On those terms the first cut
+took 1.60 µs at ss_1v14_85, nearly all of it in vcmref.
+
+* The seven OTAs in preset loaded vcmref like 23 pF. With the outputs held by 0.3 µm
+  preset switches, the OTAs' CM gain multiplied the CMFB main capacitors. Wider preset
+  switches brought vcmref to 1.21 µs (see the OTA notes).
+* The sp leak took 200 ns to pull sp down from the rail, so xsp3 started late. sp is now
+  held low in PD and xsp3 has a series switch on pdb: vbn settles in 0.41 µs instead of
+  0.86 µs at ss_1v14_85.
+* The vcmref slew injector (1u/8u sense) let go 80 mV short of the final vcmref at
+  ss_1v14_85 but 145 mV above it at ff_1v26_85, where the Iu/8 sink then needed 1 µs. The
+  injector is gone, and vcmref slews on the replica's own current.
+* At release xcr5's gate followed its well up to 1.3 V and held the fold shut for 0.1 µs
+  at ss_1v14_m40. 0.2 pF on gcg stops it.
+
+These did not work and were dropped:
+
+* 20 µm leaks in place of 40 µm. vbn was faster at ss_1v14_85 (0.80 µs), but at
+  ff_1v26_85 the su leak reached 319 nA against a 2.1 µA sense (6.6 to 1) and the sp leak
+  came within 1.5 to 1, so the core overshot and took 1.65 µs.
+* A vcmref sense of ten 2u/1u tail fingers in series with a sixteenth-unit leak. It let go
+  late at ff_1v26_85 (vcmref 0.49 V against 0.27 V) and had not settled at 3 µs.
+* A doubled vcmref injector leak, which overshot by 16 mV at ss_1v14_85.
+* A capacitor from pdb onto su, which gained nothing (1.15 µs).
+
+Startup bench after these changes, schematic, with seven OTAs in preset and their sampling
+loops as load:
+
+=============  ========  =========  ===========  ===========
+Corner         start µs  vcmref µs  PD current   awake
+=============  ========  =========  ===========  ===========
+tt_1v20_27     0.58      0.58       3.6 nA       19.3 µA
+ss_1v14_85     0.83      0.83       5.8 nA       17.8 µA
+ss_1v14_m40    0.79      0.79       1.1 nA       21.6 µA
+ff_1v26_m40    0.42      0.42       2.1 nA       21.3 µA
+ff_1v26_85     0.72      0.72       83.9 nA      16.3 µA
+=============  ========  =========  ===========  ===========
+

@@ -66,3 +66,47 @@ Loop bench pitfalls
   5 dB. Each now has an inductor in series.
 * A mismatched bias once gave a false pass (157° and 183°). The bench now prints −999
   when the loop gain at 100 Hz is under 10 or there is no crossover above 100 kHz.
+
+Preset load on vcmref
+---------------------
+
+In preset the outputs are held at vcm and the CMFB gate at vcmref through 0.3 µm
+switches. The OTA's CM gain across those switches multiplied the main CMFB capacitors, so
+the seven OTAs loaded vcmref like 23 pF and it settled 1.6 µs after release at
+ss_1v14_85. The preset switches are now 2.4 µm on the output side and 1.2 µm on the CMFB
+side. Their charge at release stays on the outputs and the refresh plates, which the
+refresh clears, apart from about 1 mV on the CMFB gate.
+
+CM loop at ff_1v26_85
+---------------------
+
+The loop bench printed −999 for the SHA hold's CM loop at ff_1v26_85. It was the first of
+the three cases: the loop gain at 100 Hz (real part 9.3) was under 10, while the CM loop
+crossed at about 6 MHz with some 80°. Two effects pulled the 100 Hz point down. The 1e8 H
+holds resonated near 30 Hz with the 0.25 pF summing nodes, and the CMFB gate leaks through
+its open switches at 85 °C, which cuts |T| below about 1 kHz (8.3 at 100 Hz against 12.5 at
+1 kHz in an MDAC's sampling phase). In the converter the refresh restores that gate every
+cycle, so the leak is an artefact of the frozen switches. The holds are now 1e10 H, and the
+low-gain check reads T at 10 kHz. The bench names the case of every −999 in its summary.
+
+In unity feedback the input CM follows the output CM, so the tail's own conductance works
+against the CMFB and the CM loop gain is only about 12. A tail at L = 2 µm gave less (11.3
+against 12.5), because its gate loads the CMFB divider more than its conductance drops, and
+it was reverted.
+
+Sampling phase in unity feedback
+--------------------------------
+
+With the top plates switched onto the OTA outputs, the 1u/2u top-plate switch and the
+top-plate capacitors put a pole inside the OTA's unity-feedback loop. At ss_1v14_m40, where
+the switch is slowest at mid-rail, the sampling loops have 40 to 43° and a 2 mV step
+overshoots by 28 to 30 % (loop bench). Twice the output capacitance (600 fF) did not help
+(42 to 43°). Wider switches do: 4u/8u gives 62.6° in the MDAC and 56.8° in the SHA, whose
+single 200 fF capacitor lets the loop cross at 50 MHz, and 8u/16u gives 62.2° in the SHA
+(11 % overshoot). 8u/16u with 450 fF outputs gives 65.5° (9.2 %). The switch belongs to
+the SHA and MDAC, so this is still open.
+
+The step check bounds the overshoot at 8.7 %, which is what a two-pole loop with the
+60° minimum margin shows (ζ = 0.61). More overshoot means that the margin reading
+overstates the damping, as it does in the sampling loops, where a third pole (the switch)
+adds ringing at the same margin.
