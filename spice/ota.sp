@@ -85,7 +85,7 @@ xdtcm cmfb phtb cmfb vssa sg13_lv_nmos w=0.3u l=0.13u
 * non-overlap. They are wide because the OTA's CM gain multiplies the main capacitors onto
 * vcmref: with 0.3 um devices the seven OTAs loaded it like 23 pF and it settled 1.6 us
 * after release at ss_1v14_85. Their charge at release stays on the outputs and the refresh
-* plates, which the refresh clears, except for about 1 mV on the CMFB gate
+* plates, which the refresh clears, except for an estimated 1 mV on the CMFB gate
 xprtp rtp preset vcmref vssa sg13_lv_nmos w=1.2u l=0.13u
 xprtn rtn preset vcmref vssa sg13_lv_nmos w=1.2u l=0.13u
 xprbpn rbp preset vcm vssa sg13_lv_nmos w=2.4u l=0.13u

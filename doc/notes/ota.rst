@@ -75,7 +75,7 @@ switches. The OTA's CM gain across those switches multiplied the main CMFB capac
 the seven OTAs loaded vcmref like 23 pF and it settled 1.6 µs after release at
 ss_1v14_85. The preset switches are now 2.4 µm on the output side and 1.2 µm on the CMFB
 side. Their charge at release stays on the outputs and the refresh plates, which the
-refresh clears, apart from about 1 mV on the CMFB gate.
+refresh clears, apart from an estimated 1 mV on the CMFB gate.
 
 CM loop at ff_1v26_85
 ---------------------
