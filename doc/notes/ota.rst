@@ -102,9 +102,22 @@ top-plate capacitors put a pole inside the OTA's unity-feedback loop. At ss_1v14
 the switch is slowest at mid-rail, the sampling loops have 40 to 43° and a 2 mV step
 overshoots by 28 to 30 % (loop bench). Twice the output capacitance (600 fF) did not help
 (42 to 43°). Wider switches do: 4u/8u gives 62.6° in the MDAC and 56.8° in the SHA, whose
-single 200 fF capacitor lets the loop cross at 50 MHz, and 8u/16u gives 62.2° in the SHA
-(11 % overshoot). 8u/16u with 450 fF outputs gives 65.5° (9.2 %). The switch belongs to
-the SHA and MDAC, so this is still open.
+single 200 fF capacitor lets the loop cross at 50 MHz. The switch belongs to the SHA and
+MDAC, so this is still open. The loop bench takes the switch size as a parameter, and with
+8u/16u its least margin and largest overshoot are:
+
+=============  ==========  =========
+Corner         margin      overshoot
+=============  ==========  =========
+tt_1v20_27     67.5°       2.9 %
+ss_1v14_85     69.6°       1.6 %
+ss_1v14_m40    62.1°       11.0 %
+ff_1v26_m40    65.0°       4.6 %
+ff_1v26_85     66.6°       2.7 %
+=============  ==========  =========
+
+In each case the SHA's sampling loop is the worst. 8u/16u with 450 fF outputs gives 65.5°
+and 9.2 % at ss_1v14_m40.
 
 The step check bounds the overshoot at 8.7 %, which is what a two-pole loop with the
 60° minimum margin shows (ζ = 0.61). More overshoot means that the margin reading
