@@ -27,7 +27,7 @@ PORTS = {
     "comp_zero": "inp inn refp refn latch outp outn vdda vssa",
     "ota": "inp inn outp outn vbn vbnc vbp vbpc vcmref vcm phr phrb pht phtb preset presetb "
            "vdda vssa",
-    "bias": "pd pdb vbn vbnc vbp vbpc vcmref vcmi vdda vssa",
+    "bias": "pd pdb vbn vbnc vbp vbpc vcmref vcm vdda vssa",
     "clkgen": "clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vssa",
 }
 
@@ -308,17 +308,17 @@ def fixture(block, cell, parameters, spice_dir):
         inputs = {"inp": VCM, "inn": VCM, "refp": VREFP, "refn": VREFN, "latch": 0}
         dut = f"xdut inp inn refp refn latch outp outn vdd 0 {cell.name}"
     elif block == "bias":
-        inputs = {"pd": 0, "pdb": VDD}
-        dut = f"xdut pd pdb vbn vbnc vbp vbpc vcmref vcmi vdd 0 {cell.name}"
+        inputs = {"pd": 0, "pdb": VDD, "vcm": VCM}
+        dut = f"xdut pd pdb vbn vbnc vbp vbpc vcmref vcm vdd 0 {cell.name}"
     elif block == "ota":
         bias = Path(spice_dir) / "bias.sp"
         if not bias.is_file():
             raise SizeError(f"the ota fixture needs the bias cell, and {bias} does not exist")
         lines.append(f".include {bias.resolve()}")
-        lines.append("xbias pd pdb vbn vbnc vbp vbpc vcmref vcmi vdd 0 bias")
+        lines.append("xbias pd pdb vbn vbnc vbp vbpc vcmref vcm vdd 0 bias")
         inputs = {"pd": 0, "pdb": VDD, "vcm": VCM, "phr": 0, "phrb": VDD, "pht": 0,
                   "phtb": VDD, "preset": VDD, "presetb": 0}
-        dut = (f"xdut vcmi vcmi outp outn vbn vbnc vbp vbpc vcmref vcm phr phrb pht phtb "
+        dut = (f"xdut vcm vcm outp outn vbn vbnc vbp vbpc vcmref vcm phr phrb pht phtb "
                f"preset presetb vdd 0 {cell.name}")
     elif block == "clkgen":
         inputs = {"clk": 0, "pd": 0}

@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases" / "size"
 def test_parser_reads_ports_sizes_and_comments():
     cells = size.parse_netlist(CASES / "bias.sp")
     cell = cells["bias"]
-    assert cell.ports == "pd pdb vbn vbnc vbp vbpc vcmref vcmi vdda vssa".split()
+    assert cell.ports == "pd pdb vbn vbnc vbp vbpc vcmref vcm vdda vssa".split()
     assert cell.defaults == {"unit": 1e-6, "lb": 1e-6}
 
     devices = {device.name: device for device in cell.devices}

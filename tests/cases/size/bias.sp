@@ -1,7 +1,7 @@
 * Small bias cell for the sizing tool's tests; not a design
 .param unit=1u
 
-.subckt bias pd pdb vbn vbnc vbp vbpc vcmref vcmi
+.subckt bias pd pdb vbn vbnc vbp vbpc vcmref vcm
 + vdda vssa lb=1u
 
 * reference branch
@@ -23,8 +23,8 @@ xm9 vbp pdb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
 * divider
 xr2 vdda vcmref vssa rppd w=0.5u l=10u
-xr3 vcmref vcmi vssa rppd w=0.5u l=10u
-xr4 vcmi vssa vssa rppd w=0.5u l=10u
+xr3 vcmref vcm vssa rppd w=0.5u l=10u
+xr4 vcm vssa vssa rppd w=0.5u l=10u
 
 xc1 vbn vssa cap_cmim w=5u l=5u
 * wire load estimate
