@@ -1,18 +1,26 @@
 comparator thresholds: each variant on a slow ramp around its own target
 .include ../spice/comparator.sp
+.include ../spice/flash_comparator.sp
 
-.param vref=0.3 span=0.03 tramp=2u tlatch=16n
+* The ramp spans +-Vref/4 around each target, which holds a sample far beyond 3 sigma, in
+* 0.5 mV steps. Each decision is read 5 ns after the latch rises, so a decision slower than
+* that reads as not taken.
+.param vref=0.3 span=0.075 tramp=3u tlatch=10n
 .param vcmv=0.6
 
-* supplies and references through a real source impedance
+* supplies, and references through a 50 ohm driver with the board's 1 nF decoupling
+* Without the decoupling the flash comparators' reference gates kicked vrefp and vrefn at
+* every latch edge and pulled each threshold 9 to 16 mV toward zero.
 vsup vdd 0 {vdd}
 vrp vrefp_s 0 0.75
 vrn vrefn_s 0 0.45
-rrp vrefp_s vrefp 100
-rrn vrefn_s vrefn 100
+rrp vrefp_s vrefp 50
+rrn vrefn_s vrefn 50
+crp vrefp 0 1n
+crn vrefn 0 1n
 
-* latch clock, 0.5 ns edges through 100 ohm
-vlat latch_s 0 pulse(0 {vdd} 20n 0.5n 0.5n {tlatch/2-0.5n} {tlatch})
+* latch clock, 0.5 ns edges through 100 ohm, 6 ns high
+vlat latch_s 0 pulse(0 {vdd} 20n 0.5n 0.5n 6n {tlatch})
 rlat latch_s latch 100
 
 * the ramp that every variant sees relative to its own target
@@ -33,11 +41,11 @@ xdhn inhn innhn ramp_drive target={-vref/2}
 xdz inz innz ramp_drive target=0
 
 * variants
-xqp inqp innqp vrefp vrefn latch qqp qqpn vdd 0 comparator na=4 nb=1 wr=0.89u
-xqn inqn innqn vrefn vrefp latch qqn qqnn vdd 0 comparator na=4 nb=1 wr=0.89u
-xhp inhp innhp vrefp vrefn latch qhp qhpn vdd 0 comparator na=2 nb=1 wr=0.97u
-xhn inhn innhn vrefn vrefp latch qhn qhnn vdd 0 comparator na=2 nb=1 wr=0.97u
-xz inz innz vrefp vrefp latch qz qzn vdd 0 comparator na=2 nb=1
+xqp inqp innqp vrefp vrefn latch qqp qqpn vdd 0 comparator
+xqn inqn innqn vrefn vrefp latch qqn qqnn vdd 0 comparator
+xhp inhp innhp vrefp vrefn latch qhp qhpn vdd 0 flash_comparator
+xhn inhn innhn vrefn vrefp latch qhn qhnn vdd 0 flash_comparator
+xz inz innz vrefp vrefp latch qz qzn vdd 0 flash_comparator
 
 * next stage: one inverter and a wire on each output
 .subckt load_inv a vdda vssa
@@ -59,7 +67,7 @@ xl10 qzn vdd 0 load_inv
 .control
 set num_threads=1
 save vind latch qqp qqn qhp qhn qz vsup#branch
-tran 0.1n 2u 0 0.2n
+tran 0.1n 3u 0 0.2n
 let i_avg = mean(vsup#branch)
 let supply_ua = -i_avg*1e6
 print supply_ua

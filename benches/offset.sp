@@ -42,7 +42,7 @@ rin vinn_s vinn 100
 cip vinp 0 10p
 cin vinn 0 10p
 
-xchain vinp vinn clk pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref vcmi
+xchain vinp vinn clk pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref
 + s1p s1n p1 vdd 0 chain
 
 .control

@@ -1,4 +1,4 @@
-stage: first MDAC residue settling after a full-scale step, against the same step held 1 us
+stage: first MDAC residue after a full-scale step, against the same step with the SHA hold and MDAC1 amplify held
 .include ../spice/tgate.sp
 .include ../spice/comparator.sp
 .include ../spice/ota.sp
@@ -9,8 +9,9 @@ stage: first MDAC residue settling after a full-scale step, against the same ste
 
 .param period=500n vref=0.3
 
-* two copies of SHA, MDAC1 and MDAC2: one on the normal clock, one whose clock stays high
-* for 1.1 us from 2600 ns, so that MDAC1's amplify phase is held and gives the final value
+* two copies of SHA, MDAC1 and MDAC2: one on the normal clock, and one whose clock stays
+* low for 1 us from 2350 ns and then high for 1.1 us, so that both the SHA's hold and
+* MDAC1's amplify phase are held and give the final value
 .include chain.sp
 
 vsup vdd_s 0 {vdd}
@@ -36,13 +37,14 @@ vpsb presetb_s 0 pwl(0 0 1100n 0 1101n {vdd})
 rps preset_s preset 100
 rpsb presetb_s presetb 100
 
+* vcmi is left open: the SHA and the MDACs no longer use it
 xbias pd pdb vbn vbnc vbp vbpc vcmref vcmi vdd 0 bias
 
 * clocks, 1 ns edges through 100 ohm
 vclk clk_s 0 pulse(0 {vdd} 100n 1n 1n 249n {period})
 vclkh clkh_s 0 pwl(0 0 100n 0 101n {vdd} 350n {vdd} 351n 0 600n 0 601n {vdd} 850n {vdd} 851n 0
 + 1100n 0 1101n {vdd} 1350n {vdd} 1351n 0 1600n 0 1601n {vdd} 1850n {vdd} 1851n 0
-+ 2100n 0 2101n {vdd} 2350n {vdd} 2351n 0 2600n 0 2601n {vdd} 3700n {vdd} 3701n 0)
++ 2100n 0 2101n {vdd} 2350n {vdd} 2351n 0 3350n 0 3351n {vdd} 4450n {vdd} 4451n 0)
 rclk clk_s clk 100
 rclkh clkh_s clkh 100
 
@@ -55,25 +57,31 @@ rin vinn_s vinn 100
 cip vinp 0 10p
 cin vinn 0 10p
 
-xnormal vinp vinn clk pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref vcmi
+xnormal vinp vinn clk pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref
 + s1p s1n p1 vdd 0 chain
-xheld vinp vinn clkh pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref vcmi
+xheld vinp vinn clkh pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref
 + h1p h1n p1h vdd 0 chain
 
 .control
 set num_threads=1
-save vdd_s p1 s1p s1n h1p h1n
-tran 0.5n 3700n 0 0.5n
+save vdd_s p1 p1h s1p s1n h1p h1n vinp vinn vrefp vrefn
+tran 0.5n 4450n 0 0.5n
 let half = vdd_s[0]/2
 meas tran amp_start when p1=half rise=1 from=2500n
+meas tran held_sample when p1h=half fall=1 from=2300n
+meas tran held_start when p1h=half rise=1 from=3000n
 let amp_start_ns = amp_start*1e9
+let held_sample_ns = held_sample*1e9
+let held_start_ns = held_start*1e9
 echo "amp_start_ns = $&amp_start_ns"
+echo "held_sample_ns = $&held_sample_ns"
+echo "held_start_ns = $&held_start_ns"
 let vres = s1p - s1n
 let vres_held = h1p - h1n
-meas tran residue_end find vres at=3000n
-meas tran residue_held find vres_held at=3600n
+let vind = vinp - vinn
+let vref = vrefp - vrefn
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat vres vres_held
+wrdata stage.dat vres vres_held vind vref
 .endc
 .end

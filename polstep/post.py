@@ -22,9 +22,10 @@ COMPARATOR_FIGURES = {
 }
 FLASH = ("half_p", "half_n", "zero")
 
-DECISION_LEAD = 2e-9
+DECISION_TIME = 5e-9
 SETTLE_TIME = 220e-9
 HELD_TIME = 1000e-9
+RESIDUE_GUARD = 0.1
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -120,17 +121,17 @@ def comparator(folder):
     rises = crossings(time, latch, level, "latch")
     falls = crossings(time, latch, level, "latch", rising=False)
 
-    # Latch pulses
+    # Latch pulses, each read a fixed time after it rises
     starts, reads = [], []
     for fall in falls:
         earlier = rises[rises < fall]
         if earlier.size == 0:
             continue
         start = earlier[-1]
-        if fall - DECISION_LEAD <= start:
-            raise PostError(f"{path}: latch pulse at {start:g} s is shorter than the read lead")
+        if start + DECISION_TIME >= fall:
+            raise PostError(f"{path}: latch pulse at {start:g} s ends before the decision is read")
         starts.append(start)
-        reads.append(fall - DECISION_LEAD)
+        reads.append(start + DECISION_TIME)
     if len(reads) < 2:
         raise PostError(f"{path}: fewer than two latch pulses")
 
@@ -150,17 +151,42 @@ def comparator(folder):
     return figures
 
 
+def ideal_residue(vin, vref):
+    """2 vin - d Vref of a 1.5-bit stage, d from the thresholds at +-Vref/4."""
+    if vref <= 0:
+        raise PostError(f"reference is {vref:g} V, not positive")
+    # An input near a threshold could be decided either way, and each way has its own ideal.
+    if abs(abs(vin) - vref / 4) < RESIDUE_GUARD * vref:
+        raise PostError(f"input {vin:g} V is within {RESIDUE_GUARD * vref:g} V of a threshold")
+    decision = 1 if vin > vref / 4 else -1 if vin < -vref / 4 else 0
+    return 2 * vin - decision * vref
+
+
 def stage(folder):
     path = folder / "stage.dat"
     table = read_table(path)
     time = time_column(table, path)
     vres = column(table, "vres", path)
     vres_held = column(table, "vres_held", path)
-    amp_start = log_value(folder / "run.log", "amp_start_ns") * 1e-9
+    vind = column(table, "vind", path)
+    vref = column(table, "vref", path)
+    log = folder / "run.log"
+    amp_start = log_value(log, "amp_start_ns") * 1e-9
+    held_sample = log_value(log, "held_sample_ns") * 1e-9
+    held_start = log_value(log, "held_start_ns") * 1e-9
+    if not held_sample < held_start:
+        raise PostError(f"held amplify phase at {held_start:g} s starts before its sample at {held_sample:g} s")
 
-    final = measure.sample(time, vres_held, amp_start + HELD_TIME)
+    final = measure.sample(time, vres_held, held_start + HELD_TIME)
     error = measure.settle_error_lsb(time, vres, amp_start + SETTLE_TIME, final, LSB)
-    return {"settle_error_lsb": error, "final_residue_v": final}
+    ideal = ideal_residue(measure.sample(time, vind, held_sample),
+                          measure.sample(time, vref, held_sample))
+    return {
+        "settle_error_lsb": error,
+        "final_residue_v": final,
+        "ideal_residue_v": ideal,
+        "residue_error_lsb": abs(final - ideal) / LSB,
+    }
 
 
 def staircase(folder):

@@ -1,27 +1,20 @@
 * Resistive-divider latched comparator, after figure 7 of "Design of an 8-bit Pipelined ADC
 * with Lower than 0.5 LSB DNL and INL without Calibration" (section II.F).
-* The threshold is (nb / na) (refp - refn): the input and reference devices of each side
-* are unit fingers in parallel, so the ratio is a finger count and not a drawn width.
-*   quarter (+-Vref/4): na = 4, nb = 1
-*   half    (+-Vref/2): na = 2, nb = 1
-*   zero    (0)       : na = 2, nb = 1, refp and refn tied to one node at the instance
-* A negative threshold is the same cell with refp and refn swapped at the instance.
-* The reference fingers are drawn a little narrower (wr) than the input fingers. The
-* reference devices swing 150 mV from the common mode against a few tens of mV for the
-* inputs, so the triode conductance's curvature shrinks their difference: the quarter
-* threshold sat 7.6 to 9.9 mV high and the half 2.3 to 6.1 mV high with equal fingers
-* (comparator bench, tt_1v20_27, ss_1v14_m40 and ff_1v26_85).
-*   quarter: wr = 0.89 um, half: wr = 0.97 um, zero: wr = 1 um
+* The threshold is (W_ref / W_in) (refp - refn). This is the MDAC's +-Vref/4 variant: four
+* input fingers against one reference finger. A negative threshold is the same cell with
+* refp and refn swapped at the instance. The flash variants are the cell flash_comparator.
 
-.subckt comparator inp inn refp refn latch outp outn vdda vssa na=4 nb=1 wr=1u
+.subckt comparator inp inn refp refn latch outp outn vdda vssa
 
 * triode input and reference devices
 * 1 um fingers at L = 0.5 um: long enough for matching, short enough that the
 * conductance difference still decides in a few ns at 1 mV
-xmia sa inp ssrc vssa sg13_lv_nmos w={na*1u} l=0.5u ng={na}
-xmib sb inn ssrc vssa sg13_lv_nmos w={na*1u} l=0.5u ng={na}
-xmra sa refn ssrc vssa sg13_lv_nmos w={nb*wr} l=0.5u ng={nb}
-xmrb sb refp ssrc vssa sg13_lv_nmos w={nb*wr} l=0.5u ng={nb}
+xmia sa inp ssrc vssa sg13_lv_nmos w=4u l=0.5u ng=4
+xmib sb inn ssrc vssa sg13_lv_nmos w=4u l=0.5u ng=4
+* reference finger 0.89 um, not 1 um: the triode curvature at +-150 mV put the threshold
+* 7.6 to 9.9 mV high with equal fingers
+xmra sa refn ssrc vssa sg13_lv_nmos w=0.89u l=0.5u
+xmrb sb refp ssrc vssa sg13_lv_nmos w=0.89u l=0.5u
 
 * footer, so that reset draws no current
 * wide, so its drop in evaluation stays a few tens of mV and common to both sides

@@ -1,7 +1,7 @@
 * 1.5-bit flip-around MDAC: residue = 2 vin - d Vref, d in {-1, 0, +1}.
 * Cs = Cf = 200 fF cap_cmim per side. Samples in ps (top plates opened first by pse)
 * and amplifies in pa. The two comparators latch when pse falls and hold through pa.
-.subckt mdac vinp vinn voutp voutn vrefp vrefn vcm vcmi ps psb pse pseb pa pab
+.subckt mdac vinp vinn voutp voutn vrefp vrefn vcm ps psb pse pseb pa pab
 + preset presetb vbn vbnc vbp vbpc vcmref dl dh vdda vssa
 
 * capacitors, top plates on the OTA inputs
@@ -21,10 +21,10 @@ xssp vinp bsp ps psb vdda vssa tgate
 xsfp vinp bfp ps psb vdda vssa tgate
 xssn vinn bsn ps psb vdda vssa tgate
 xsfn vinn bfn ps psb vdda vssa tgate
-xstp tn vcmi pse pseb vdda vssa tgate wn=1u wp=2u
-xstn tp vcmi pse pseb vdda vssa tgate wn=1u wp=2u
-* output reset while sampling, so each residue starts from zero
-xsrs voutp voutn ps psb vdda vssa tgate wn=1u wp=2u
+* top plates to the opposite outputs: the OTA samples in unity feedback, so Cs and Cf store
+* its offset and the amplify phase cancels it
+xstp tn voutp pse pseb vdda vssa tgate wn=1u wp=2u
+xstn tp voutn pse pseb vdda vssa tgate wn=1u wp=2u
 
 * amplify: Cf onto the outputs
 xafp bfp voutp pa pab vdda vssa tgate
@@ -32,8 +32,8 @@ xafn bfn voutn pa pab vdda vssa tgate
 
 * sub-ADC at +-Vref/4
 * the low comparator is the same cell with its references swapped
-xch vinp vinn vrefp vrefn pseb dh dhn vdda vssa comparator na=4 nb=1 wr=0.89u
-xcl vinp vinn vrefn vrefp pseb dl dln vdda vssa comparator na=4 nb=1 wr=0.89u
+xch vinp vinn vrefp vrefn pseb dh dhn vdda vssa comparator
+xcl vinp vinn vrefn vrefp pseb dl dln vdda vssa comparator
 
 * DAC decode
 * an enable rises only once its comparator has decided (one of its outputs high), so Cs

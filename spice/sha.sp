@@ -1,7 +1,7 @@
 * Flip-around sample-and-hold, 200 fF cap_cmim per side, bottom-plate sampling.
 * Tracks in p1 and holds in p2. The capacitor that samples vinp sits on the OTA's inn
 * input, so that turning its bottom plate onto outp closes a negative loop.
-.subckt sha vinp vinn voutp voutn vcmi vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
+.subckt sha vinp vinn voutp voutn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 + preset presetb vbn vbnc vbp vbpc vcmref vdda vssa
 
 * hold capacitors
@@ -15,11 +15,12 @@ cbpn bn vssa 10f
 * track
 xsip vinp bp p1 p1b vdda vssa tgate
 xsin vinn bn p1 p1b vdda vssa tgate
-* top plates to vcmi, opened first by the early phase
-xstp tn vcmi p1e p1eb vdda vssa tgate wn=1u wp=2u
-xstn tp vcmi p1e p1eb vdda vssa tgate wn=1u wp=2u
-* output reset while tracking, so each hold starts from zero and no sample remembers the last
-xsrs voutp voutn p1 p1b vdda vssa tgate wn=1u wp=2u
+* top plates to the opposite outputs, opened first by the early phase
+* The OTA tracks in unity feedback, so the hold capacitors store its offset and the hold
+* cancels it. The inputs then sit at the output common mode (vcm), and no output reset is
+* needed, because the loop itself resets the outputs.
+xstp tn voutp p1e p1eb vdda vssa tgate wn=1u wp=2u
+xstn tp voutn p1e p1eb vdda vssa tgate wn=1u wp=2u
 
 * hold: bottom plates onto the outputs
 xshp bp voutp p2 p2b vdda vssa tgate

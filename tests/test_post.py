@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from polstep import post
+
 ROOT = Path(__file__).resolve().parents[1]
 LSB = 0.6 / 256
 
@@ -74,8 +76,8 @@ def drop(folder, name, column):
 # comparator
 
 LATCH_PERIOD = 10e-9
-LATCH_HIGH = 5e-9
-RAMP = (-0.03, 0.03, 2e-6)
+LATCH_HIGH = 6e-9
+RAMP = (-0.075, 0.075, 3e-6)
 # each variant's threshold relative to its own target, as the bench's vind is
 TRUE_THRESHOLDS = {"quarter_p": 0.004, "quarter_n": -0.006, "half_p": 0.009,
                    "half_n": -0.003, "zero": 0.002}
@@ -86,7 +88,7 @@ def vind_at(t):
     return start + (stop - start) * t / length
 
 
-def comparator_case(folder, thresholds=TRUE_THRESHOLDS, vdd=1.2):
+def comparator_case(folder, thresholds=TRUE_THRESHOLDS, vdd=1.2, decision_time=1e-9):
     rises = np.arange(1e-9, RAMP[2] - LATCH_PERIOD, LATCH_PERIOD)
     latch, outputs = [], {name: [] for name in thresholds}
     for rise in rises:
@@ -94,7 +96,7 @@ def comparator_case(folder, thresholds=TRUE_THRESHOLDS, vdd=1.2):
         latch += [(rise, vdd), (fall, 0.0)]
         for name, level in thresholds.items():
             decided = vdd if vind_at(rise) > level else 0.0
-            outputs[name] += [(rise + 1e-9, decided), (fall, 0.0)]
+            outputs[name] += [(rise + decision_time, decided), (fall, 0.0)]
     signals = {
         "vind": [(0.0, RAMP[0]), (RAMP[2], RAMP[1])],
         "latch": steps(0.0, latch, 0.2e-9),
@@ -136,6 +138,20 @@ def test_comparator_flash_worst_is_taken_in_either_order(tmp_path):
     assert figures["flash_error_max_mv"] == pytest.approx(-figures["error_half_n_mv"])
 
 
+def test_comparator_far_threshold_is_measured(tmp_path):
+    comparator_case(tmp_path, dict(TRUE_THRESHOLDS, quarter_n=-0.062, zero=0.058))
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code == 0, error
+    assert figures["error_quarter_n_mv"] == pytest.approx(-62.0, abs=0.6)
+    assert figures["flash_error_max_mv"] == pytest.approx(58.0, abs=0.6)
+
+
+def test_comparator_decision_after_5_ns_is_not_taken(tmp_path):
+    comparator_case(tmp_path, decision_time=5.5e-9)
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "never change" in error
+
+
 def test_comparator_swapped_columns_fail(tmp_path):
     comparator_case(tmp_path)
     swap(tmp_path, "comparator.dat", "vind", "latch")
@@ -159,21 +175,32 @@ def test_comparator_output_that_never_switches_fails(tmp_path):
 # stage
 
 AMP_START = 2000e-9
+HELD_SAMPLE = 1750e-9
+HELD_START = 2750e-9
 TAU = 30e-9
 STEP = -0.1
-FINAL = 0.1
+VIN = 0.29
+VREF = 0.3
+IDEAL = 2 * VIN - VREF
+FINAL = IDEAL - 1.2e-3
 CREEP = 0.3e-3
+STAGE_LOG = (f"amp_start_ns = {AMP_START * 1e9:.1f}\nheld_sample_ns = {HELD_SAMPLE * 1e9:.1f}\n"
+             f"held_start_ns = {HELD_START * 1e9:.1f}\n")
 
 
-def stage_case(folder, log=f"amp_start_ns = {AMP_START * 1e9:.1f}\n"):
+def stage_case(folder, log=STAGE_LOG, vin=VIN, held_sign=1):
     time = np.arange(0, 4001) * 1e-9
     after = np.clip(time - AMP_START, 0, None)
     settling = FINAL + STEP * np.exp(-after / TAU)
     vres = np.where((time >= AMP_START) & (time < AMP_START + 240e-9), settling, 0.0)
-    vres_held = np.where(time >= AMP_START, settling + CREEP * (1 - np.exp(-after / 300e-9)), 0.0)
+    after_held = np.clip(time - HELD_START, 0, None)
+    held = FINAL + STEP * np.exp(-after_held / TAU) + CREEP * (1 - np.exp(-after_held / 300e-9))
+    vres_held = held_sign * np.where(time >= HELD_START, held, 0.0)
+    vind = np.where(time >= 1000e-9, vin, -vin)
+    vref = np.full_like(time, VREF)
     with open(folder / "stage.dat", "w") as handle:
-        handle.write(" time v(vres) v(vres_held)\n")
-        for row in zip(time, vres, vres_held):
+        handle.write(" time v(vres) v(vres_held) v(vind) v(vref)\n")
+        for row in zip(time, vres, vres_held, vind, vref):
             handle.write(" ".join(f"{value: .9e}" for value in row) + "\n")
     (folder / "run.log").write_text("Circuit: stage\n" + log + "Note: done\n")
 
@@ -182,17 +209,58 @@ def test_stage_settling_matches_the_analytic_value(tmp_path):
     stage_case(tmp_path)
     code, figures, error = run_post("stage", tmp_path)
     assert code == 0, error
-    final = FINAL + CREEP * (1 - math.exp(-1000 / 300))
+    final = FINAL + STEP * math.exp(-1000 / 30) + CREEP * (1 - math.exp(-1000 / 300))
     at_220 = FINAL + STEP * math.exp(-220 / 30)
     assert figures["final_residue_v"] == pytest.approx(final, abs=1e-7)
     assert figures["settle_error_lsb"] == pytest.approx(abs(at_220 - final) / LSB, rel=1e-4)
+    assert figures["ideal_residue_v"] == pytest.approx(0.28, abs=1e-9)
+    assert figures["residue_error_lsb"] == pytest.approx(abs(final - 0.28) / LSB, rel=1e-4)
+    assert 0.3 < figures["residue_error_lsb"] < 0.5
+
+
+def test_stage_residue_of_opposite_sign_fails_the_row(tmp_path):
+    stage_case(tmp_path, held_sign=-1)
+    code, figures, error = run_post("stage", tmp_path)
+    assert code == 0, error
+    assert figures["residue_error_lsb"] > 200
+
+
+def test_stage_ideal_follows_the_applied_input(tmp_path):
+    stage_case(tmp_path, vin=-VIN)
+    code, figures, error = run_post("stage", tmp_path)
+    assert code == 0, error
+    assert figures["ideal_residue_v"] == pytest.approx(-0.28, abs=1e-9)
+    assert figures["residue_error_lsb"] > 200
+
+
+@pytest.mark.parametrize("vin, ideal", [(0.02, 0.04), (-0.02, -0.04), (0.2, 0.1), (-0.2, -0.1),
+                                        (0.15, 0.0), (-0.15, 0.0)])
+def test_ideal_residue_in_every_decision(vin, ideal):
+    assert post.ideal_residue(vin, 0.3) == pytest.approx(ideal, abs=1e-12)
+
+
+@pytest.mark.parametrize("vin, vref", [(0.08, 0.3), (-0.07, 0.3), (0.2, 0.0), (0.2, -0.3)])
+def test_ideal_residue_refuses_an_ambiguous_input(vin, vref):
+    with pytest.raises(post.PostError):
+        post.ideal_residue(vin, vref)
+
+
+@pytest.mark.parametrize("column", ["vind", "vref", "vres_held"])
+def test_stage_missing_column_fails(tmp_path, column):
+    stage_case(tmp_path)
+    drop(tmp_path, "stage.dat", column)
+    code, figures, error = run_post("stage", tmp_path)
+    assert code != 0 and column in error
 
 
 @pytest.mark.parametrize("log", [
     "",
-    "amp_start_ns = \n",
-    "amp_start_ns = 2000\namp_start_ns = 2500\n",
-    "amp_start_ns = 3500\n",
+    "amp_start_ns = \n" + STAGE_LOG.split("\n", 1)[1],
+    STAGE_LOG + "amp_start_ns = 2500\n",
+    STAGE_LOG.replace("amp_start_ns = 2000.0", "amp_start_ns = 3900"),
+    STAGE_LOG.replace("held_start_ns = 2750.0", "held_start_ns = 3500"),
+    STAGE_LOG.replace("held_start_ns = 2750.0", "held_start_ns = 1700"),
+    STAGE_LOG.replace("held_sample_ns = 1750.0\n", ""),
 ])
 def test_stage_bad_log_fails(tmp_path, log):
     stage_case(tmp_path, log)
@@ -367,9 +435,9 @@ def test_garbled_rows_fail(tmp_path):
     lines[100] = lines[100].rsplit(" ", 1)[0]
     path.write_text("\n".join(lines) + "\n")
     code, figures, error = run_post("stage", tmp_path)
-    assert code != 0 and "values for 3 columns" in error
+    assert code != 0 and "values for 5 columns" in error
 
-    lines[100] = "1e-7 nan 0.0"
+    lines[100] = "1e-7 nan 0.0 0.0 0.3"
     path.write_text("\n".join(lines) + "\n")
     code, figures, error = run_post("stage", tmp_path)
     assert code != 0 and "NaN" in error
