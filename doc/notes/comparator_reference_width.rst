@@ -71,6 +71,25 @@ In runs of 12 and 16 samples with each comparator on its own drive, the spread c
 1.8 and 2.5 mV at 1 sigma. Larger inputs (5 µm × 2.5 µm and 6 µm × 3 µm fingers) gave no
 lower spread in those runs, so the inputs stayed at 4 µm × 2 µm.
 
+With 30 samples at tt_1v20_27 the comparator bench gives, at 1 sigma:
+
+=================  ===========
+Threshold          Spread (mV)
+=================  ===========
++Vref/2            2.75
+−Vref/2            2.90
+0                  2.57
+MDAC, +Vref/4      8.46
+MDAC, −Vref/4      8.31
+=================  ===========
+
+The worst flash threshold (flash_error_max_mv) is 9.39 mV at mean plus 3 sigma against
+the 10 mV row, and the MDAC variant's error_mv is 28.3 mV at 3 sigma (stretch row,
+±37.5 mV). Without mismatch the worst flash threshold is 1.74 mV off at tt_1v20_27, 3.74
+mV at ss_1v14_m40 and 1.24 mV at ff_1v26_85, so at ss_1v14_m40 the systematic part and
+the tt spread together would pass 10 mV. A further halving of the spread needs four times
+the area again.
+
 Reference kick in the comparator bench
 ======================================
 
