@@ -6,13 +6,13 @@
 .subckt flash_comparator inp inn refp refn latch outp outn vdda vssa
 
 * triode input and reference devices
-* 16 times the comparator cell's area at the same W/L: the input pair was 34 mV off at
-* 3 sigma at 1 um x 0.5 um fingers. The flash decides once per 250 ns, so the extra gate
-* charge costs no time
+* 16 times the comparator cell's area at the same W/L: with 1 um x 0.5 um fingers each
+* flash threshold was 34 mV off at 3 sigma. The flash decides once per 250 ns, so the
+* extra gate charge costs no time
 xmia sa inp ssrc vssa sg13_lv_nmos w=8u l=2u ng=2
 xmib sb inn ssrc vssa sg13_lv_nmos w=8u l=2u ng=2
-* reference finger 3.44 um against 4 um: at L = 2 um the triode curvature puts a half
-* threshold with 3.1 um fingers 18 mV low and with 3.88 um fingers 39 mV high
+* reference finger 3.44 um against 4 um: at L = 2 um a 3.3 um finger put the half
+* threshold 6.5 mV low and a 3.46 um finger 1.2 mV high (tt, no mismatch)
 xmra sa refn ssrc vssa sg13_lv_nmos w=3.44u l=2u
 xmrb sb refp ssrc vssa sg13_lv_nmos w=3.44u l=2u
 

@@ -64,8 +64,8 @@ latch and 8u/1u pMOS latch devices. Its reset devices are four times larger, so 
 latch gates (about 0.3 pF) are reset within the bench's 4 ns.
 
 At L = 2 µm the triode curvature differs from the 0.5 µm fingers, so the reference
-finger had to be found again. Without mismatch, a 3.1 µm finger put the half threshold
-18 mV low and 3.88 µm put it 39 mV high. It is 3.44 µm.
+finger had to be found again. Without mismatch at tt_1v20_27, a 3.3 µm finger put the
+half threshold 6.5 mV low and 3.46 µm put it 1.2 mV high. It is 3.44 µm.
 
 In runs of 12 and 16 samples with each comparator on its own drive, the spread came to
 1.8 and 2.5 mV at 1 sigma. Larger inputs (5 µm × 2.5 µm and 6 µm × 3 µm fingers) gave no
