@@ -3,7 +3,7 @@ CORNER ?= tt_1v20_27
 CONFIG := signoff/polstep.toml
 PYTHON ?= python3
 
-.PHONY: all test stage wake staircase bench signoff layout clean
+.PHONY: all test stage wake staircase bench crossings signoff layout clean
 
 all: logic
 
@@ -27,6 +27,13 @@ wake: logic
 
 staircase: logic
 	signoff sim $(CONFIG) staircase --corner $(CORNER)
+
+# each block's shortest bench at the crossings that the sign-off corners leave out
+CROSSINGS := ss_1v26_m40,ff_1v14_85,tt_1v20_27_wcs,tt_1v20_27_bcs,ss_1v14_85_bcs,ff_1v26_85_wcs
+CROSSING_BENCHES := comparator headroom startup phases loop stage logic_cells
+
+crossings: logic
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 # drawn cells of the first MDAC stage, into build/layout
 layout:
