@@ -8,7 +8,7 @@ loop: differential and CM loop phase margins of the OTA in the SHA and MDACs wit
 * top-plate switches onto the OTA outputs, as drawn in the SHA and MDAC. In unity feedback
 * they sit inside the loop with the top-plate capacitors: at ss_1v14_m40, 1u/2u leaves the
 * sampling loops 40 to 43 deg, 4u/8u 57 (SHA) and 63 (MDAC), 8u/16u 62 (SHA)
-.param top_wn=1u top_wp=2u
+.param top_wn=8u top_wp=16u
 
 * SHA around its OTA, as in spice/sha.sp, with the loop broken at the OTA outputs: a series
 * source (ap to voutp) and a current source into voutp on each side. While it tracks, the top

@@ -29,7 +29,7 @@ vps preset_s 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
 vpsb presetb_s 0 pwl(0 0 1100n 0 1101n {vdd})
 rps preset_s preset 100
 rpsb presetb_s presetb 100
-xbias pd pdb vbn vbnc vbp vbpc vcmref vcmi vdd 0 bias
+xbias pd pdb vbn vbnc vbp vbpc vcmref vcm vdd 0 bias
 
 vclk clk_s 0 pulse(0 {vdd} 100n 1n 1n 249n {period})
 rclk clk_s clk 100

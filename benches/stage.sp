@@ -37,8 +37,7 @@ vpsb presetb_s 0 pwl(0 0 1100n 0 1101n {vdd})
 rps preset_s preset 100
 rpsb presetb_s presetb 100
 
-* vcmi is left open: the SHA and the MDACs no longer use it
-xbias pd pdb vbn vbnc vbp vbpc vcmref vcmi vdd 0 bias
+xbias pd pdb vbn vbnc vbp vbpc vcmref vcm vdd 0 bias
 
 * clocks, 1 ns edges through 100 ohm
 vclk clk_s 0 pulse(0 {vdd} 100n 1n 1n 249n {period})

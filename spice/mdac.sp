@@ -23,8 +23,10 @@ xssn vinn bsn ps psb vdda vssa tgate
 xsfn vinn bfn ps psb vdda vssa tgate
 * top plates to the opposite outputs: the OTA samples in unity feedback, so Cs and Cf store
 * its offset and the amplify phase cancels it
-xstp tn voutp pse pseb vdda vssa tgate wn=1u wp=2u
-xstn tp voutn pse pseb vdda vssa tgate wn=1u wp=2u
+* 8u/16u: the switch sits inside the unity-feedback loop, and at 1u/2u its resistance left
+* the sampling loop 40 deg of phase margin at ss_1v14_m40
+xstp tn voutp pse pseb vdda vssa tgate wn=8u wp=16u
+xstn tp voutn pse pseb vdda vssa tgate wn=8u wp=16u
 
 * amplify: Cf onto the outputs
 xafp bfp voutp pa pab vdda vssa tgate

@@ -19,8 +19,10 @@ xsin vinn bn p1 p1b vdda vssa tgate
 * The OTA tracks in unity feedback, so the hold capacitors store its offset and the hold
 * cancels it. The inputs then sit at the output common mode (vcm), and no output reset is
 * needed, because the loop itself resets the outputs.
-xstp tn voutp p1e p1eb vdda vssa tgate wn=1u wp=2u
-xstn tp voutn p1e p1eb vdda vssa tgate wn=1u wp=2u
+* 8u/16u: the switch sits inside the unity-feedback loop, and at 1u/2u its resistance left
+* the sampling loop 40 deg of phase margin at ss_1v14_m40
+xstp tn voutp p1e p1eb vdda vssa tgate wn=8u wp=16u
+xstn tp voutn p1e p1eb vdda vssa tgate wn=8u wp=16u
 
 * hold: bottom plates onto the outputs
 xshp bp voutp p2 p2b vdda vssa tgate
