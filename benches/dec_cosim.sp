@@ -3,7 +3,7 @@
 .subckt polstep_dec clk pd stage_bits_0 stage_bits_1 stage_bits_2 stage_bits_3 stage_bits_4
 + stage_bits_5 stage_bits_6 stage_bits_7 stage_bits_8 stage_bits_9 stage_bits_10 stage_bits_11
 + flash_bits_0 flash_bits_1 flash_bits_2 code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7
-+ ready preset vddd vssd
++ ready preset vddd vssd vdds
 
 * input bridges, threshold at half the supply
 ain [%vd(clk vssd) %vd(pd vssd)
@@ -30,14 +30,15 @@ aout [d_c0 d_c1 d_c2 d_c3 d_c4 d_c5 d_c6 d_c7 d_ready d_preset]
 .model dec_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * CMOS drivers
-xbuf0 a_c0 code_0 vddd vssd dec_cosim_buffer
-xbuf1 a_c1 code_1 vddd vssd dec_cosim_buffer
-xbuf2 a_c2 code_2 vddd vssd dec_cosim_buffer
-xbuf3 a_c3 code_3 vddd vssd dec_cosim_buffer
-xbuf4 a_c4 code_4 vddd vssd dec_cosim_buffer
-xbuf5 a_c5 code_5 vddd vssd dec_cosim_buffer
-xbuf6 a_c6 code_6 vddd vssd dec_cosim_buffer
-xbuf7 a_c7 code_7 vddd vssd dec_cosim_buffer
+* the code comes from the datapath, on the switched supply vdds
+xbuf0 a_c0 code_0 vdds vssd dec_cosim_buffer
+xbuf1 a_c1 code_1 vdds vssd dec_cosim_buffer
+xbuf2 a_c2 code_2 vdds vssd dec_cosim_buffer
+xbuf3 a_c3 code_3 vdds vssd dec_cosim_buffer
+xbuf4 a_c4 code_4 vdds vssd dec_cosim_buffer
+xbuf5 a_c5 code_5 vdds vssd dec_cosim_buffer
+xbuf6 a_c6 code_6 vdds vssd dec_cosim_buffer
+xbuf7 a_c7 code_7 vdds vssd dec_cosim_buffer
 xbuf8 a_ready ready vddd vssd dec_cosim_buffer
 xbuf9 a_preset preset vddd vssd dec_cosim_buffer
 .ends polstep_dec

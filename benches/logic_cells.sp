@@ -43,8 +43,22 @@ rfb2 low flash_bits_2 1k
 
 xdec clk pd stage_bits_0 stage_bits_1 stage_bits_2 stage_bits_3 stage_bits_4 stage_bits_5
 + stage_bits_6 stage_bits_7 stage_bits_8 stage_bits_9 stage_bits_10 stage_bits_11
-+ flash_bits_0 flash_bits_1 flash_bits_2 code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7
-+ ready preset vddd vssd polstep_dec
++ flash_bits_0 flash_bits_1 flash_bits_2 code_core_0 code_core_1 code_core_2 code_core_3
++ code_core_4 code_core_5 code_core_6 code_core_7 ready preset_logic vddd vssd vdds polstep_dec
+
+* switched supply and output clamps, as the top level places them
+xhead vdds pd vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
+xcdds vdds vssd cap_cmim w=25.8u l=25.8u
+xpdb pdb pd vddd vssd sg13g2_inv_1
+xiso0 code_0 code_core_0 pdb vddd vssd sg13g2_and2_1
+xiso1 code_1 code_core_1 pdb vddd vssd sg13g2_and2_1
+xiso2 code_2 code_core_2 pdb vddd vssd sg13g2_and2_1
+xiso3 code_3 code_core_3 pdb vddd vssd sg13g2_and2_1
+xiso4 code_4 code_core_4 pdb vddd vssd sg13g2_and2_1
+xiso5 code_5 code_core_5 pdb vddd vssd sg13g2_and2_1
+xiso6 code_6 code_core_6 pdb vddd vssd sg13g2_and2_1
+xiso7 code_7 code_core_7 pdb vddd vssd sg13g2_and2_1
+xpreset preset preset_logic pd vddd vssd sg13g2_or2_2
 
 * output wire loads
 cc0 code_0 0 10f

@@ -51,15 +51,21 @@ ccd6 code_6 0 20f
 ccd7 code_7 0 20f
 crdy ready 0 20f
 
+* no .noise in this deck, so the sparse solver is safe here
+.option klu
+
 .control
 set num_threads=1
+set xtrtol=7
 save vsup#branch ready
-tran 1n 3u 0 1n
+* The power-down state is the operating point, so two clock periods after a settling
+* period give the static current with the clock's edges included.
+tran 1n 1.7u
 * idd is what the macro draws from its supply pins; the clock pin's input charge comes
 * from the bench's clock source
 let idd = -vsup#branch
-meas tran idd_avg avg idd from=2u to=3u
-meas tran ready_max max ready from=1u to=3u
+meas tran idd_avg avg idd from=0.6u to=1.6u
+meas tran ready_max max ready from=0.1u to=1.7u
 let idd_ua = idd_avg*1e6
 print idd_ua
 print ready_max

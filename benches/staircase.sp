@@ -17,6 +17,7 @@ staircase: whole ADC from power-down, 32 levels one per clock after ready
 .param tstart=2100n
 .csparam tstop={4800n+levels*period}
 .csparam nlevels={levels}
+.csparam period_cs={period}
 
 * supply through its pin resistance
 vsup vdd_s 0 {vdd}
@@ -66,14 +67,31 @@ ccd6 code_6 0 20f
 ccd7 code_7 0 20f
 crdy ready 0 20f
 
+* no .noise in this deck, so the sparse solver is safe here
+.option klu
+
 .control
 set num_threads=1
+* the d_cosim bridges force trtol down to 1, which doubles the time points after each edge
+set xtrtol=7
 save vdd_s clk pd ready code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 vd vsup#branch
 + xadc.s0p xadc.s0n xadc.s1p xadc.s1n xadc.s2p xadc.s2n xadc.s3p xadc.s3n
 + xadc.s4p xadc.s4n xadc.s5p xadc.s5n xadc.s6p xadc.s6n
 tran 1n $&tstop 0 1n
-* output common mode of every OTA at the first sample that ready vouches for (taken at
-* 2350 ns): the SHA and even stages at the end of that p2, odd stages at the end of the next p1
+
+* output common mode of every OTA for the first sample that ready vouches for
+* ready rises on e1 + 8 periods, so that sample is taken at the falling clk edge
+* e1 + 3.5 periods. The SHA and even stages are read 5 ns before the end of the p2 that
+* follows it, odd stages 5 ns before the end of the next p1, one half period per stage.
+* e1 is the first sample after a rising clk crossing with pd low, and 1 s when there is
+* none, which puts every read past the end and prints no figure.
+let half = vdd_s[0]/2
+let released = pd lt half
+let clk_high = clk gt half
+let n = length(time)
+let clk_rises = clk_high[1,n-1] * (1 - clk_high[0,n-2]) * released[1,n-1]
+let t_e1 = vecmin(time[1,n-1] + 1 - clk_rises)
+let t_read = vector(7)*period_cs/2 + t_e1 + 4*period_cs - 5n
 let cm_sha = (xadc.s0p + xadc.s0n)/2
 let cm_m1 = (xadc.s1p + xadc.s1n)/2
 let cm_m2 = (xadc.s2p + xadc.s2n)/2
@@ -81,13 +99,21 @@ let cm_m3 = (xadc.s3p + xadc.s3n)/2
 let cm_m4 = (xadc.s4p + xadc.s4n)/2
 let cm_m5 = (xadc.s5p + xadc.s5n)/2
 let cm_m6 = (xadc.s6p + xadc.s6n)/2
-meas tran cm_sha_at find cm_sha at=2595n
-meas tran cm_m1_at find cm_m1 at=2845n
-meas tran cm_m2_at find cm_m2 at=3095n
-meas tran cm_m3_at find cm_m3 at=3345n
-meas tran cm_m4_at find cm_m4 at=3595n
-meas tran cm_m5_at find cm_m5 at=3845n
-meas tran cm_m6_at find cm_m6 at=4095n
+if t_read[6] lt time[n-1]
+let t_sha = t_read[0]
+let t_m1 = t_read[1]
+let t_m2 = t_read[2]
+let t_m3 = t_read[3]
+let t_m4 = t_read[4]
+let t_m5 = t_read[5]
+let t_m6 = t_read[6]
+meas tran cm_sha_at find cm_sha at=$&t_sha
+meas tran cm_m1_at find cm_m1 at=$&t_m1
+meas tran cm_m2_at find cm_m2 at=$&t_m2
+meas tran cm_m3_at find cm_m3 at=$&t_m3
+meas tran cm_m4_at find cm_m4 at=$&t_m4
+meas tran cm_m5_at find cm_m5 at=$&t_m5
+meas tran cm_m6_at find cm_m6 at=$&t_m6
 let cms = vector(7)
 let cms[0] = cm_sha_at
 let cms[1] = cm_m1_at
@@ -98,6 +124,9 @@ let cms[5] = cm_m5_at
 let cms[6] = cm_m6_at
 let cm_error_mv = vecmax(abs(cms-0.6))*1000
 print cm_error_mv
+else
+echo "no rising clk edge after pd falls early enough to read the output common mode"
+end
 let supply_v = vdd_s[0]
 print supply_v
 echo "levels = $&nlevels"

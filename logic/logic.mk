@@ -49,7 +49,7 @@ $(LOGIC_BUILD)/polstep_dec.v: $(LOGIC_RTL) logic/synth.tcl
 
 # standard-cell subcircuit
 $(LOGIC_BUILD)/polstep_dec.sp: $(LOGIC_BUILD)/polstep_dec.v logic/netlist_spice.py
-	python3 logic/netlist_spice.py --cells $(STDCELL_SPICE) $< $@
+	python3 logic/netlist_spice.py --cells $(STDCELL_SPICE) --switched polstep_dec_datapath $< $@
 
 # testbenches
 $(LOGIC_BUILD)/tests/reset_tb.vvp: $(LOGIC_RTL) tests/logic/reset_tb.sv

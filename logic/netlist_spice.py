@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Turn Yosys's gate-level Verilog of one module into a SPICE subcircuit of the kit's standard cells."""
+"""Turn Yosys's gate-level Verilog of one module into a SPICE subcircuit of the kit's standard cells.
+
+A module of the same netlist that the top instantiates becomes a subcircuit of its own.
+Modules named with --switched get their VDD from the top's extra port vdds.
+"""
 
 import argparse
 import os
@@ -8,6 +12,7 @@ import sys
 
 CELL_LIBRARY = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 SUPPLIES = {"VDD": "vddd", "VSS": "vssd"}
+SWITCHED_SUPPLY = "vdds"
 
 # wire load estimate for a small placed block, in fF: a base per net and a share per pin
 WIRE_BASE_FF = 1.0
@@ -117,7 +122,7 @@ def parse_expression(module, tokens):
     raise NetlistError(f"unsupported expression: {' '.join(tokens)}")
 
 
-def parse(text, top):
+def parse_modules(text):
     modules = {}
     module = None
     for statement in statements(text):
@@ -168,12 +173,14 @@ def parse(text, top):
                 while depth:
                     depth += {"(": 1, ")": -1}.get(body[end], 0)
                     end += 1
-                expression = parse_expression(module, body[at + 3:end - 1])
-                if len(expression) > 1:
-                    raise NetlistError(f"{instance}.{pin}: a cell pin takes one bit")
-                connections[pin] = expression[0] if expression else None
+                connections[pin] = parse_expression(module, body[at + 3:end - 1])
                 at = end
             module.instances.append((cell, instance, connections))
+    return modules
+
+
+def parse(text, top):
+    modules = parse_modules(text)
     if top not in modules:
         raise NetlistError(f"no module {top} in the netlist")
     return modules[top]
@@ -183,8 +190,26 @@ def spice_name(bit):
     return re.sub(r"[^A-Za-z0-9_]", "_", bit.replace("[", "_").replace("]", ""))
 
 
-def convert(module, cell_pins, source):
+def convert(module, cell_pins, source, modules=None, switched=()):
+    """The module as a subcircuit, preceded by one for each module of the netlist it instantiates."""
+    modules = modules or {}
+    children = []
+    for cell, instance, _ in module.instances:
+        if cell in modules and cell not in children:
+            if modules[cell].instances and any(child in modules for child, _, _ in modules[cell].instances):
+                raise NetlistError(f"{instance}: only one level of modules is supported")
+            children.append(cell)
+    unknown = set(switched) - set(children)
+    if unknown:
+        raise NetlistError(f"switched module {', '.join(sorted(unknown))} is not instantiated in {module.name}")
+    texts = [convert_module(modules[child], cell_pins, source, {}, ()) for child in children]
+    texts.append(convert_module(module, cell_pins, source, {child: modules[child] for child in children}, switched))
+    return "\n".join(texts)
+
+
+def convert_module(module, cell_pins, source, children, switched):
     port_bits = [bit for port in module.ports for bit in module.bits(port)]
+    supplies = list(SUPPLIES.values()) + ([SWITCHED_SUPPLY] if switched else [])
 
     # Merge nets joined by assign
     parent = {}
@@ -223,28 +248,44 @@ def convert(module, cell_pins, source):
 
     for bit in port_bits:
         net(bit)
-    for supply in SUPPLIES.values():
+    for supply in supplies:
         if supply in used:
             raise NetlistError(f"a signal is already named {supply}")
         used.add(supply)
 
     lines = [f"* {module.name}: standard cells, converted from {source}", "",
-             ".subckt " + " ".join([module.name] + [names[bit] for bit in port_bits] + list(SUPPLIES.values()))]
+             ".subckt " + " ".join([module.name] + [names[bit] for bit in port_bits] + supplies)]
     pins = {}
     for cell, instance, connections in module.instances:
-        if cell not in cell_pins:
-            raise NetlistError(f"{instance}: cell {cell} is not in the SPICE library")
-        unknown = set(connections) - set(cell_pins[cell])
-        if unknown:
-            raise NetlistError(f"{instance}: {cell} has no pin {', '.join(sorted(unknown))}")
         nodes = []
-        for pin in cell_pins[cell]:
-            if pin in SUPPLIES:
-                nodes.append(SUPPLIES[pin])
-            elif connections.get(pin):
-                nodes.append(net(connections[pin]))
-            else:
-                nodes.append(net(f"open_{spice_name(instance)}_{pin}"))
+        if cell in children:
+            child = children[cell]
+            unknown = set(connections) - set(child.ports)
+            if unknown:
+                raise NetlistError(f"{instance}: {cell} has no port {', '.join(sorted(unknown))}")
+            for port in child.ports:
+                width = len(child.bits(port))
+                bits = list(reversed(connections.get(port) or []))
+                if not bits:
+                    bits = [f"open_{spice_name(instance)}_{spice_name(bit)}" for bit in child.bits(port)]
+                if len(bits) != width:
+                    raise NetlistError(f"{instance}.{port}: {len(bits)} bits for a port of {width}")
+                nodes += [net(bit) for bit in bits]
+            nodes += [SWITCHED_SUPPLY if cell in switched else SUPPLIES["VDD"], SUPPLIES["VSS"]]
+        else:
+            if cell not in cell_pins:
+                raise NetlistError(f"{instance}: cell {cell} is not in the SPICE library")
+            unknown = set(connections) - set(cell_pins[cell])
+            if unknown:
+                raise NetlistError(f"{instance}: {cell} has no pin {', '.join(sorted(unknown))}")
+            for pin in cell_pins[cell]:
+                if pin in SUPPLIES:
+                    nodes.append(SUPPLIES[pin])
+                    continue
+                bits = connections.get(pin) or []
+                if len(bits) > 1:
+                    raise NetlistError(f"{instance}.{pin}: a cell pin takes one bit")
+                nodes.append(net(bits[0] if bits else f"open_{spice_name(instance)}_{pin}"))
         lines.append(f"x{spice_name(instance)} " + " ".join(nodes) + f" {cell}")
         for node in nodes:
             pins[node] = pins.get(node, 0) + 1
@@ -253,7 +294,7 @@ def convert(module, cell_pins, source):
     for bit in port_bits:
         pins[names[bit]] = pins.get(names[bit], 0) + 1
     for node, count in pins.items():
-        if node not in SUPPLIES.values():
+        if node not in supplies:
             lines.append(f"cw_{node} {node} vssd {WIRE_BASE_FF + WIRE_PER_PIN_FF * count:g}f")
     lines.append(f".ends {module.name}")
     return "\n".join(lines) + "\n"
@@ -265,12 +306,17 @@ def main(argv=None):
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="polstep_dec")
     parser.add_argument("--cells", default=os.path.expandvars(CELL_LIBRARY), help="the kit's SPICE cell library")
+    parser.add_argument("--switched", action="append", default=[], metavar="MODULE",
+                        help=f"a module of the netlist whose VDD is the top's port {SWITCHED_SUPPLY}")
     arguments = parser.parse_args(argv)
     try:
         if "$" in arguments.cells:
             raise NetlistError("PDK_ROOT is not set")
-        module = parse(open(arguments.netlist).read(), arguments.top)
-        text = convert(module, read_cell_pins(arguments.cells), arguments.netlist)
+        modules = parse_modules(open(arguments.netlist).read())
+        if arguments.top not in modules:
+            raise NetlistError(f"no module {arguments.top} in the netlist")
+        text = convert(modules[arguments.top], read_cell_pins(arguments.cells), arguments.netlist,
+                       modules, arguments.switched)
     except (NetlistError, OSError, IndexError, ValueError) as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
         return 1

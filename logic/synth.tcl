@@ -8,7 +8,12 @@ set netlist build/logic/polstep_dec.v
 
 # Read
 read_liberty -lib $liberty
-read_slang rtl/polstep_dec.sv --top polstep_dec
+read_slang rtl/polstep_dec.sv --top polstep_dec --keep-hierarchy
+# the datapath stays a module of its own, for its switched supply
+# (read_slang names it after its instance)
+yosys rename {polstep_dec_datapath$polstep_dec.datapath} polstep_dec_datapath
+chtype -map {polstep_dec_datapath$polstep_dec.datapath} polstep_dec_datapath
+setattr -mod -set keep_hierarchy 1 polstep_dec_datapath
 hierarchy -check -top polstep_dec
 
 # Generic synthesis

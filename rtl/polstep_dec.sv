@@ -7,6 +7,8 @@
 // everything asynchronously and stops the logic clock in the kit's clock gate, and
 // after release a synchroniser and a small counter hold ready low for exactly eight
 // periods, counted from the first rising clk edge after pd falls (e1).
+// The sums and the code register form their own module, polstep_dec_datapath, which
+// the top level places on a supply that is switched off in power-down.
 
 module polstep_dec (
     input  logic        clk,
@@ -61,6 +63,63 @@ module polstep_dec (
         .Y (fall_clk)
     );
 
+    // Sums and code, on the switched supply
+    polstep_dec_datapath datapath (
+        .rise_clk   (rise_clk),
+        .fall_clk   (fall_clk),
+        .reset_n    (reset_n),
+        .stage_bits (stage_bits),
+        .flash_bits (flash_bits),
+        .code       (code)
+    );
+
+    // Wake-up
+    // pd_sync[1] falls on e2, preset falls on the rising edge e3 (e1 + 2 periods)
+    // and ready rises on the rising edge e9 (e1 + 8 periods).
+    // Only pd_sync[0] loads a value that differs from its reset state on e1, so a pd
+    // release close to e1 can upset nothing but the synchroniser.
+    logic [1:0] pd_sync;
+    logic       preset_reg;
+    logic [2:0] wake_count;
+    logic       ready_reg;
+
+    always_ff @(posedge rise_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            pd_sync    <= 2'b11;
+            preset_reg <= 1'b1;
+            wake_count <= '0;
+            ready_reg  <= 1'b0;
+        end else begin
+            pd_sync    <= {pd_sync[0], 1'b0};
+            preset_reg <= pd_sync[1];
+            if (!pd_sync[1] && !ready_reg) begin
+                if (wake_count == WAKE_LAST)
+                    ready_reg <= 1'b1;
+                else
+                    wake_count <= wake_count + 3'd1;
+            end
+        end
+    end
+
+    assign ready  = ready_reg & ~pd;
+    assign preset = preset_reg;
+
+endmodule
+
+
+// Alignment and correction registers. In power-down their supply is switched off and
+// their state is lost. Every register is reloaded from the stages within four periods
+// of e1, long before ready rises, so they need no reset once the supply returns. The
+// reset is kept for the RTL, which models no supply, so that no output is ever unknown.
+module polstep_dec_datapath (
+    input  logic        rise_clk,
+    input  logic        fall_clk,
+    input  logic        reset_n,
+    input  logic [11:0] stage_bits,
+    input  logic [2:0]  flash_bits,
+    output logic [7:0]  code
+);
+
     // Decision counts
     logic [6:1][1:0] stage_count;
     logic [1:0]      flash_count;
@@ -113,36 +172,5 @@ module polstep_dec (
     end
 
     assign code = code_reg;
-
-    // Wake-up
-    // pd_sync[1] falls on e2, preset falls on the rising edge e3 (e1 + 2 periods)
-    // and ready rises on the rising edge e9 (e1 + 8 periods).
-    // Only pd_sync[0] loads a value that differs from its reset state on e1, so a pd
-    // release close to e1 can upset nothing but the synchroniser.
-    logic [1:0] pd_sync;
-    logic       preset_reg;
-    logic [2:0] wake_count;
-    logic       ready_reg;
-
-    always_ff @(posedge rise_clk or negedge reset_n) begin
-        if (!reset_n) begin
-            pd_sync    <= 2'b11;
-            preset_reg <= 1'b1;
-            wake_count <= '0;
-            ready_reg  <= 1'b0;
-        end else begin
-            pd_sync    <= {pd_sync[0], 1'b0};
-            preset_reg <= pd_sync[1];
-            if (!pd_sync[1] && !ready_reg) begin
-                if (wake_count == WAKE_LAST)
-                    ready_reg <= 1'b1;
-                else
-                    wake_count <= wake_count + 3'd1;
-            end
-        end
-    end
-
-    assign ready  = ready_reg & ~pd;
-    assign preset = preset_reg;
 
 endmodule

@@ -5,6 +5,7 @@
 * pd meets clk at the first gate, so in power-down nothing behind it toggles
 xlow low clk pd vdda vssa sg13g2_nor2_1
 xhigh high low pd vdda vssa sg13g2_nor2_1
+xpdb pdb pd vdda vssa sg13g2_inv_1
 
 * Gap delays
 * Each phase starts one RC delay after its clk edge and ends at the next one, so the gap
@@ -22,10 +23,16 @@ xcgap2 lowhold vssa cap_cmim w=11.55e-6 l=11.55e-6
 xlowlate lowlate lowhold vdda vssa sg13g2_inv_1
 
 * p1 early phase
-xreq1n req1n high highlate vdda vssa sg13g2_nand2_2     $ drives the p1e driver and the lead RC
+* In power-down both early phases are held high and the main phases low. The top plates
+* then stay on their reset switches and every comparator stays in reset (its latch input
+* is an early phase's complement), so no node of the power-down state is held by off
+* switches alone and no latch waits at its metastable point.
+xreq1n req1n high highlate vdda vssa sg13g2_nand2_2     $ drives the lead RC and req1
 xreq1 req1 req1n vdda vssa sg13g2_inv_2
-xp1e p1e req1n vdda vssa sg13g2_inv_4                  $ 0.6 ns 10-90 % into its line at ss
-xp1eb p1eb req1 vdda vssa sg13g2_inv_4
+xe1n e1n req1 pd vdda vssa sg13g2_nor2_2
+xe1 e1 req1n pdb vdda vssa sg13g2_nand2_2
+xp1e p1e e1n vdda vssa sg13g2_inv_4                    $ 0.6 ns 10-90 % into its line at ss
+xp1eb p1eb e1 vdda vssa sg13g2_inv_4
 
 * p1 main phase
 * it rises with p1e and falls one lead delay after it
@@ -40,8 +47,10 @@ xp1b p1b main1p vdda vssa sg13g2_inv_4
 * p2 early phase
 xreq2n req2n low lowlate vdda vssa sg13g2_nand2_2
 xreq2 req2 req2n vdda vssa sg13g2_inv_2
-xp2e p2e req2n vdda vssa sg13g2_inv_4
-xp2eb p2eb req2 vdda vssa sg13g2_inv_4
+xe2n e2n req2 pd vdda vssa sg13g2_nor2_2
+xe2 e2 req2n pdb vdda vssa sg13g2_nand2_2
+xp2e p2e e2n vdda vssa sg13g2_inv_4
+xp2eb p2eb e2 vdda vssa sg13g2_inv_4
 
 * p2 main phase
 xrlead2 req2n hold2 vssa rppd w=0.5e-6 l=39e-6

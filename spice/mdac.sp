@@ -59,4 +59,16 @@ cwtp tp vssa 5f
 cwtn tn vssa 5f
 cwop voutp vssa 10f
 cwon voutn vssa 10f
+
+* power-down clamps
+* In power-down the clock generator holds pse high with ps low, and preset is high. Only
+* the first two periods after release can give that state again, for a gate delay at the
+* start of sampling. The clamps then hold the bottom plates at vssa, which off switches
+* alone cannot do: the power-down operating point did not converge at -40 C.
+xpdd pdn preset pse psb vdda vssa sg13g2_nand3_1
+xpdi pdl pdn vdda vssa sg13g2_inv_1
+xpcs1 bsp pdl vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xpcs2 bsn pdl vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xpcf1 bfp pdl vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xpcf2 bfn pdl vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 .ends mdac

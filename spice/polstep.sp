@@ -27,8 +27,39 @@ xm6 s5p s5n s6p s6n vrefp vrefn vcm vcmi p1 p1b p1e p1eb p2 p2b
 xfl s6p s6n vrefp vrefn p2eb f0 f1 f2 vdda vssa flash
 
 * correction logic
+* The sums and the code register sit on vdds, which the header cuts in power-down: they
+* leaked 0.8 uA of the logic's 1.46 uA at ff_1v26_85. The synchroniser, ready counter
+* and preset stay on vddd, so the wake-up count does not wait for vdds.
 xdec clk pd b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 f0 f1 f2
-+ code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 ready preset vddd vssd polstep_dec
++ code_core_0 code_core_1 code_core_2 code_core_3 code_core_4 code_core_5 code_core_6
++ code_core_7 ready preset_logic vddd vssd vdds polstep_dec
+
+* switched supply
+* vdds is back within a few ns of pd falling, and the datapath reloads every register
+* within four periods of e1
+xhead vdds pd vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2   $ under 100 ohm on, about 10 nA off at ff 85 C
+xcdds vdds vssd cap_cmim w=25.8u l=25.8u                 $ 1 pF for the clock-edge charge
+
+* output clamps on vddd
+* the code pins are held low while vdds is off; preset is forced high by pd, so the
+* power-down state of the OTAs never rests on the logic's state (d_cosim hands its outputs
+* over as 0 in the operating point)
+xiso0 code_0 code_core_0 pdb vddd vssd sg13g2_and2_1
+xiso1 code_1 code_core_1 pdb vddd vssd sg13g2_and2_1
+xiso2 code_2 code_core_2 pdb vddd vssd sg13g2_and2_1
+xiso3 code_3 code_core_3 pdb vddd vssd sg13g2_and2_1
+xiso4 code_4 code_core_4 pdb vddd vssd sg13g2_and2_1
+xiso5 code_5 code_core_5 pdb vddd vssd sg13g2_and2_1
+xiso6 code_6 code_core_6 pdb vddd vssd sg13g2_and2_1
+xiso7 code_7 code_core_7 pdb vddd vssd sg13g2_and2_1
+xpreset preset preset_logic pd vddd vssd sg13g2_or2_2
+
+* supply decoupling
+* Without it each supply node has only junction capacitance behind the pin, and the
+* whole-ADC transient stopped at clock edges at -40 C with "timestep too small"
+* (trouble with node vdd). The bottom plates sit on the grounds.
+xcdda vdda vssa cap_cmim w=57.7u l=57.7u     $ 5 pF
+xcddd vddd vssd cap_cmim w=36.5u l=36.5u     $ 2 pF
 
 * wire load estimate
 cws0p s0p vssa 20f

@@ -32,4 +32,14 @@ cwtp tp vssa 5f
 cwtn tn vssa 5f
 cwop voutp vssa 10f
 cwon voutn vssa 10f
+
+* power-down clamps
+* In power-down the clock generator holds p1e and p2e high together, which never happens
+* in operation, so each bottom plate goes to vssa through a stack on both early phases.
+* Without them the bottom plates are held only by off switches, and the power-down
+* operating point does not converge at -40 C.
+xpcp1 bp p1e pcp vssa sg13_lv_nmos w=0.15u l=0.13u
+xpcp2 pcp p2e vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xpcn1 bn p1e pcn vssa sg13_lv_nmos w=0.15u l=0.13u
+xpcn2 pcn p2e vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 .ends sha

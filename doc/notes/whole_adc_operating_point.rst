@@ -14,15 +14,57 @@ with ``itl1=1000 gminsteps=200 srcsteps=200`` failed in the same way.
 Cause
 -----
 
-Not found yet. Every block's own bench converges at −40 °C (``stage``, ``loop``,
-``startup``, ``phases``), so the failure comes with the whole macro in power-down, where
-most internal nodes (OTA inputs, CMFB gates, top plates) are held only by off switches.
+The power-down state was not defined. With pd high the clock generator held every phase
+low and every early phase's complement high, so:
 
-Status
-------
+- the top plates and the OTA summing nodes, the SHA's bottom plates and the MDACs' DAC
+  and feedback bottom plates were held only by off switches, whose conductance at −40 °C
+  is far below what the solver can resolve;
+- every comparator has an early phase's complement as its latch input, so all fifteen
+  sat in evaluation with equal inputs (the preset holds every OTA output at vcm), which
+  is the latch's metastable point;
+- with the logic in d_cosim the operating point sees the logic's outputs at 0, so preset
+  was low there, and the OTA outputs and CMFB gates had no path either.
 
-Open, and listed in signoff/pending under the rows it hides (codes, wake and the wake
-common mode at the −40 °C corners). The next step is to run the PD operating point with
-the blocks added one at a time, and to give the floating nodes of the PD state a
-defined path (for example a PD pull-down on the OTA inputs) rather than a simulator
-option.
+``rshunt=1e9`` converged because it gives every node a path, which is what the circuit
+itself lacked.
+
+Fix
+---
+
+The power-down state now has a path for every node:
+
+- In power-down the clock generator holds both early phases high (and their complements
+  low) while the main phases stay low. The top-plate switches are closed, so the top
+  plates and summing nodes follow their reset node, and every comparator is held in
+  reset with its internal nodes at vdda.
+- Each bottom plate has a 0.15 µm pull-down to vssa that only the power-down state
+  turns on. In the SHA it is a stack on p1e and p2e, which are never high together in
+  operation. In the MDAC an early phase high with its main phase low and preset high
+  drives a small NAND3. That state can recur only during the two preset periods after
+  release, for a gate delay at the start of a sampling phase.
+- preset reaches the analog part through an OR with pd at the top level, so it is high
+  in power-down whatever the logic's state.
+
+The early phases now pass through a NOR2 (p1e, p2e) or NAND2 (p1eb, p2eb) with pd ahead
+of their drivers, which moves the early phases' edges by about one gate delay.
+
+Check
+-----
+
+A plain ``op`` of a copy of the staircase deck (pd high, clock running) converges at
+both −40 °C corners, with the standard-cell logic and with d_cosim:
+
+================  ===============  ====================  =================
+corner            logic            op time               vdd current
+================  ===============  ====================  =================
+ss_1v14_m40       standard cells   13 s                  2.7 nA
+ff_1v26_m40       standard cells   25 s                  62 nA
+ss_1v14_m40       d_cosim          3.6 s                 0.8 nA
+ff_1v26_m40       d_cosim          7.6 s                 20 nA
+================  ===============  ====================  =================
+
+Each needed ngspice's dynamic gmin stepping after the first Newton attempt from zero,
+and none needed source stepping or the transient operating point. In the solution every
+top plate sits on vcmi (0 V in power-down), every bottom plate within 1 µV of vssa,
+every OTA output at vcm and every comparator's latch nodes at vdda.

@@ -104,3 +104,54 @@ def test_every_net_gets_a_wire_load_by_its_pin_count(cells):
     assert "cw_z z vssd 2.5f" in lines
     assert "cw_a_0 a_0 vssd 1.5f" in lines
     assert not any(line.startswith("cw_vddd") or line.startswith("cw_vssd") for line in lines)
+
+
+# a module of the netlist on the switched supply
+
+HIERARCHY = """\
+module top(a, b, y);
+  input [1:0] a;
+  input b;
+  output [1:0] y;
+  wire _0_;
+  inv _1_ (.A(b), .Y(_0_));
+  pair core (.d({ a[0], _0_ }), .q(y));
+endmodule
+
+module pair(d, q);
+  input [1:0] d;
+  output [1:0] q;
+  inv _1_ (.A(d[0]), .Y(q[0]));
+  inv _2_ (.A(d[1]), .Y(q[1]));
+endmodule
+"""
+
+
+def convert_hierarchy(text, cells, switched=("pair",)):
+    modules = netlist_spice.parse_modules(text)
+    return netlist_spice.convert(modules["top"], cells, "top.v", modules, switched)
+
+
+def test_a_switched_module_gets_its_own_subcircuit_on_vdds(cells):
+    lines = convert_hierarchy(HIERARCHY, cells).splitlines()
+    assert ".subckt pair d_0 d_1 q_0 q_1 vddd vssd" in lines
+    assert ".subckt top a_0 a_1 b y_0 y_1 vddd vssd vdds" in lines
+    assert "xcore _0_ a_0 y_0 y_1 vdds vssd pair" in lines
+    assert lines.index(".ends pair") < lines.index(".subckt top a_0 a_1 b y_0 y_1 vddd vssd vdds")
+
+
+def test_a_module_not_switched_stays_on_vddd(cells):
+    lines = convert_hierarchy(HIERARCHY, cells, switched=()).splitlines()
+    assert ".subckt top a_0 a_1 b y_0 y_1 vddd vssd" in lines
+    assert "xcore _0_ a_0 y_0 y_1 vddd vssd pair" in lines
+
+
+def test_a_switched_module_that_is_not_instantiated_fails(cells):
+    with pytest.raises(netlist_spice.NetlistError, match="not instantiated"):
+        convert_hierarchy(HIERARCHY, cells, switched=("pear",))
+
+
+def test_a_module_port_of_the_wrong_width_fails(cells):
+    text = HIERARCHY.replace(".d({ a[0], _0_ })", ".d(_0_)")
+    with pytest.raises(netlist_spice.NetlistError, match="1 bits for a port of 2"):
+        convert_hierarchy(text, cells)
