@@ -35,11 +35,12 @@ cwon voutn vssa 10f
 
 * power-down clamps
 * In power-down the clock generator holds p1e and p2e high together, which never happens
-* in operation, so each bottom plate goes to vssa through a stack on both early phases.
-* Without them the bottom plates are held only by off switches, and the power-down
-* operating point does not converge at -40 C.
-xpcp1 bp p1e pcp vssa sg13_lv_nmos w=0.15u l=0.13u
-xpcp2 pcp p2e vssa vssa sg13_lv_nmos w=0.15u l=0.13u
-xpcn1 bn p1e pcn vssa sg13_lv_nmos w=0.15u l=0.13u
-xpcn2 pcn p2e vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+* in operation, so a NAND2 of the two turns on a pull-down on each bottom plate. Without
+* them the bottom plates are held only by off switches, and the power-down operating
+* point does not converge at -40 C. A stack of two devices on the early phases left its
+* middle node floating in operation, kicked to -0.17 V at ss_1v14_m40.
+xpdd pdn p1e p2e vdda vssa sg13g2_nand2_1
+xpdi pdl pdn vdda vssa sg13g2_inv_1
+xpcp bp pdl vssa vssa sg13_lv_nmos w=0.15u l=0.13u
+xpcn bn pdl vssa vssa sg13_lv_nmos w=0.15u l=0.13u
 .ends sha

@@ -36,9 +36,31 @@ clk edge, and each main phase falls one lead delay after its early phase.
 Leakage of the synthesised logic
 --------------------------------
 
-Not fixed. The logic_cells bench gives 1.46 µA for the logic alone in power-down at
-ff_1v26_85 (about 18.5 nA a flip-flop), against 0.5 µA in the power budget, and the
-powerdown bench gives 2.51 µA for the macro. The likely cure is a pMOS header that opens
-in PD, with the outputs clamped on the always-on supply and the reset held until the
-header has restored the core supply. It must restore the supply well within 1 ns at ss,
-or a pd release just before e1 loses that edge.
+The logic_cells bench gave 1.46 µA for the logic alone in power-down at ff_1v26_85
+(about 18.5 nA a flip-flop), against 0.5 µA in the power budget, and the powerdown bench
+gave 2.51 µA for the macro. The kit has no lower-leakage flip-flop and no power switch or
+isolation cell.
+
+The sums and the code register (43 of the 50 flip-flops) are now a module of their own,
+polstep_dec_datapath, on a supply vdds that a pMOS header (8 µm, gate on pd) cuts in
+power-down. The synchroniser, the ready counter and preset stay on vddd, so the wake-up
+count is exactly what it was and does not wait for vdds. The datapath needs no reset
+after its supply returns, because every register is reloaded from the stages within four
+periods of e1 and ready rises at eight. The code pins pass through AND2 gates with pdb on
+vddd, which hold them low while vdds is off, and preset passes through an OR2 with pd.
+Since the reset and the wake-up timing stay on the always-on supply, the staircase keeps
+the logic in d_cosim. With this split logic_cells gives 369 nA at ff_1v26_85, with
+ready_periods = 8, preset_periods = 2 and the static code 179.
+
+Synthesis keeps the datapath's hierarchy (read_slang --keep-hierarchy, keep_hierarchy on
+the module), and netlist_spice.py writes it as a subcircuit of its own whose VDD is the
+top's extra port vdds.
+
+d_cosim outputs are 0 in the operating point
+--------------------------------------------
+
+A plain ``op`` of the staircase deck with the logic in d_cosim failed at −40 °C after
+the power-down clamps were in. d_cosim hands over no output before Icarus has run, so the
+operating point saw preset low, and the OTA outputs and CMFB gates had no path. preset
+now reaches the analog part through an OR2 with pd, so it is high in power-down whatever
+the logic's state.
