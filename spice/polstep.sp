@@ -56,8 +56,8 @@ xpreset preset preset_logic pd vddd vssd sg13g2_or2_2
 
 * supply decoupling
 * Without it each supply node has only junction capacitance behind the pin, and the
-* whole-ADC transient stopped at clock edges at -40 C with "timestep too small"
-* (trouble with node vdd). The bottom plates sit on the grounds.
+* staircase with the logic as standard cells stopped on a phase edge at ff_1v26_m40
+* ("timestep too small", trouble with node vdd). The bottom plates sit on the grounds.
 xcdda vdda vssa cap_cmim w=57.7u l=57.7u     $ 5 pF
 xcddd vddd vssd cap_cmim w=36.5u l=36.5u     $ 2 pF
 

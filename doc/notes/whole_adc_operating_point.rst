@@ -68,3 +68,22 @@ Each needed ngspice's dynamic gmin stepping after the first Newton attempt from 
 and none needed source stepping or the transient operating point. In the solution every
 top plate sits on vcmi (0 V in power-down), every bottom plate within 1 µV of vssa,
 every OTA output at vcm and every comparator's latch nodes at vdda.
+
+Transient stops at phase edges at −40 °C
+----------------------------------------
+
+With the operating point in place, the staircase's transient stopped at ss_1v14_m40 and
+ff_1v26_m40 with "timestep too small", always within a few nanoseconds of a clock edge
+or the start of a phase (for example 1.61 µs at ss_1v14_m40, where p1 starts 10 ns after
+e3). With d_cosim the log gave no cause, and with the standard-cell logic it named the
+supply node. The time of the stop moved with every small change of the netlist. A larger
+print step (5 ns) made it stop earlier, and neither leaving out KLU, nor a delay gate
+ahead of the MDAC's power-down detector, nor ``rshunt=1e12`` moved it past the edge.
+On-chip decoupling (5 pF on vdda, 2 pF on vddd) took the standard-cell run past its
+first stop at ff_1v26_m40 and is kept.
+
+The tolerance is what decides. The d_cosim bridges force trtol to 1 unless ``xtrtol``
+is set, and ``set xtrtol=7`` is what gave the review's 0.61×. At ss_1v14_m40 the run
+stopped at 1.1 to 1.6 µs with xtrtol = 7 and at 14.1 µs with 3, and ran to its end with
+1. At ff_1v26_m40 it ran to its end with 3. The deck therefore sets xtrtol = 7 at 27 °C
+and 85 °C and leaves trtol at 1 below 0 °C, which costs the cold corners their speed-up.
