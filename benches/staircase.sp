@@ -72,14 +72,9 @@ crdy ready 0 20f
 
 .control
 set num_threads=1
-* The d_cosim bridges force trtol down to 1, and xtrtol=7 restores it for about 0.6 of
-* the run time. At -40 C the run then stopped on phase edges with "timestep too small"
-* (ss_1v14_m40, with 7 and with 3), so the cold corners keep 1.
-if $temp lt 0
-set xtrtol=1
-else
-set xtrtol=7
-end
+* xtrtol is left unset, so trtol stays at the 1 that the d_cosim bridges force. With
+* set xtrtol=7 the run stopped with "timestep too small" on clock and phase edges
+* (tt_1v20_27 at 7.1 us, ss_1v14_m40 at 1.1 to 1.6 us), and with 3 at ss_1v14_m40.
 save vdd_s clk pd ready code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 vd vsup#branch
 + xadc.s0p xadc.s0n xadc.s1p xadc.s1n xadc.s2p xadc.s2n xadc.s3p xadc.s3n
 + xadc.s4p xadc.s4n xadc.s5p xadc.s5n xadc.s6p xadc.s6n

@@ -85,5 +85,6 @@ first stop at ff_1v26_m40 and is kept.
 The tolerance is what decides. The d_cosim bridges force trtol to 1 unless ``xtrtol``
 is set, and ``set xtrtol=7`` is what gave the review's 0.61×. At ss_1v14_m40 the run
 stopped at 1.1 to 1.6 µs with xtrtol = 7 and at 14.1 µs with 3, and ran to its end with
-1. At ff_1v26_m40 it ran to its end with 3. The deck therefore sets xtrtol = 7 at 27 °C
-and 85 °C and leaves trtol at 1 below 0 °C, which costs the cold corners their speed-up.
+1. At ff_1v26_m40 it ran to its end with 3, and at tt_1v20_27 it stopped at 7.1 µs
+with 7. The deck therefore leaves xtrtol unset and keeps only KLU, which costs the
+speed-up of the tolerance.
