@@ -21,9 +21,11 @@ bench:
 stage:
 	signoff sim $(CONFIG) stage --corner $(CORNER)
 
-# the staircase deck with four levels: starts in power-down and releases pd
+# the staircase deck with four levels: starts in power-down and releases pd PD_LEAD
+# before a rising clk edge (negative: after it)
+PD_LEAD ?= 2n
 wake: logic
-	signoff sim $(CONFIG) staircase --corner $(CORNER) --at levels=4
+	signoff sim $(CONFIG) staircase --corner $(CORNER) --at levels=4 --at pd_lead=$(PD_LEAD)
 
 staircase: logic
 	signoff sim $(CONFIG) staircase --corner $(CORNER)
