@@ -49,6 +49,7 @@ xdec clk pd stage_bits_0 stage_bits_1 stage_bits_2 stage_bits_3 stage_bits_4 sta
 * switched supply and output clamps, as the top level places them
 xhead vdds pd vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2
 xcdds vdds vssd cap_cmim w=25.8u l=25.8u
+xdis vdds pd vssd vssd sg13_lv_nmos w=1u l=0.13u
 xpdb pdb pd vddd vssd sg13g2_inv_1
 xiso0 code_0 code_core_0 pdb vddd vssd sg13g2_and2_1
 xiso1 code_1 code_core_1 pdb vddd vssd sg13g2_and2_1

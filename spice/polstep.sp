@@ -39,6 +39,9 @@ xdec clk pd b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 f0 f1 f2
 * within four periods of e1
 xhead vdds pd vddd vddd sg13_lv_pmos w=8u l=0.13u ng=2   $ under 100 ohm on, about 10 nA off at ff 85 C
 xcdds vdds vssd cap_cmim w=25.8u l=25.8u                 $ 1 pF for the clock-edge charge
+* vdds is pulled to vssd in power-down: left to the leakage of the header and the cells,
+* the power-down operating point with the standard-cell logic failed at ss_1v14_m40
+xdis vdds pd vssd vssd sg13_lv_nmos w=1u l=0.13u
 
 * output clamps on vddd
 * the code pins are held low while vdds is off; preset is forced high by pd, so the

@@ -52,22 +52,26 @@ of their drivers, which moves the early phases' edges by about one gate delay.
 Check
 -----
 
-A plain ``op`` of a copy of the staircase deck (pd high, clock running) converges at
-both −40 °C corners, with the standard-cell logic and with d_cosim:
+A plain ``op`` of a copy of the staircase deck (pd high, clock running, no solver option
+added) converges at both −40 °C corners, with the standard-cell logic and with d_cosim:
 
-================  ===============  ====================  =================
-corner            logic            op time               vdd current
-================  ===============  ====================  =================
-ss_1v14_m40       standard cells   13 s                  2.7 nA
-ff_1v26_m40       standard cells   25 s                  62 nA
-ss_1v14_m40       d_cosim          3.6 s                 0.8 nA
-ff_1v26_m40       d_cosim          7.6 s                 20 nA
-================  ===============  ====================  =================
+================  ===============  =======  ===========
+corner            logic            op time  vdd current
+================  ===============  =======  ===========
+ss_1v14_m40       standard cells   22 s     1.2 nA
+ff_1v26_m40       standard cells   37 s     28 nA
+ss_1v14_m40       d_cosim          9 s      0.8 nA
+ff_1v26_m40       d_cosim          11 s     20 nA
+================  ===============  =======  ===========
 
-Each needed ngspice's dynamic gmin stepping after the first Newton attempt from zero,
-and none needed source stepping or the transient operating point. In the solution every
-top plate sits on vcmi (0 V in power-down), every bottom plate within 1 µV of vssa,
-every OTA output at vcm and every comparator's latch nodes at vdda.
+Each took ngspice's dynamic gmin stepping after the first Newton attempt from zero, and
+none needed source stepping or the transient operating point. In the solution the top
+plates sit on vcmi (0 V in power-down), the bottom plates within 1 µV of vssa, the OTA
+outputs at vcm and the comparators' latch nodes at vdda.
+
+The switched logic supply vdds is a node of the same kind. Left to the leakage of its
+header and cells, the standard-cell operating point at ss_1v14_m40 failed again, so an
+nMOS on pd now pulls vdds to vssd in power-down.
 
 Transient stops at phase edges at −40 °C
 ----------------------------------------
