@@ -48,9 +48,13 @@ count is exactly what it was and does not wait for vdds. The datapath needs no r
 after its supply returns, because every register is reloaded from the stages within four
 periods of e1 and ready rises at eight. The code pins pass through AND2 gates with pdb on
 vddd, which hold them low while vdds is off, and preset passes through an OR2 with pd.
-Since the reset and the wake-up timing stay on the always-on supply, the staircase keeps
-the logic in d_cosim. With this split logic_cells gives 369 nA at ff_1v26_85, with
-ready_periods = 8, preset_periods = 2 and the static code 179.
+An nMOS on pd pulls vdds to vssd in power-down, since a rail left to leakage is a node
+that the operating point cannot resolve at −40 °C. Since the reset and the wake-up timing
+stay on the always-on supply, the staircase keeps the logic in d_cosim.
+
+With this split logic_cells gives 369 nA at ff_1v26_85, with ready_periods = 8,
+preset_periods = 2 and the static code 179, and the powerdown bench gives 1.47 µA for the
+macro at ff_1v26_85.
 
 Synthesis keeps the datapath's hierarchy (read_slang --keep-hierarchy, keep_hierarchy on
 the module), and netlist_spice.py writes it as a subcircuit of its own whose VDD is the
