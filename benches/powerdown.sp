@@ -6,6 +6,7 @@ powerdown: whole ADC held in power-down with the clock running, logic as standar
 .include ../spice/clkgen.sp
 .include ../spice/sha.sp
 .include ../spice/mdac.sp
+.include ../spice/flash_comparator.sp
 .include ../spice/flash.sp
 .include ../spice/polstep.sp
 .include ../build/logic/polstep_dec.sp

@@ -6,6 +6,7 @@ staircase: whole ADC from power-down, 32 levels one per clock after ready
 .include ../spice/clkgen.sp
 .include ../spice/sha.sp
 .include ../spice/mdac.sp
+.include ../spice/flash_comparator.sp
 .include ../spice/flash.sp
 .include ../spice/polstep.sp
 .include dec_cosim.sp

@@ -6,23 +6,23 @@
 xclk clk pd p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vssa clkgen
 xpdb pdb pd vdda vssa sg13g2_inv_1
 xpsb presetb preset vdda vssa sg13g2_inv_1
-xbias pd pdb vbn vbnc vbp vbpc vcmref vcmi vdda vssa bias
+xbias pd pdb vbn vbnc vbp vbpc vcmref vcm vdda vssa bias
 
 * signal path
 * odd stages sample in p2 and amplify in p1, even stages the other way round
-xsha vinp vinn s0p s0n vcmi vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
+xsha vinp vinn s0p s0n vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
 + preset presetb vbn vbnc vbp vbpc vcmref vdda vssa sha
-xm1 s0p s0n s1p s1n vrefp vrefn vcm vcmi p2 p2b p2e p2eb p1 p1b
+xm1 s0p s0n s1p s1n vrefp vrefn vcm p2 p2b p2e p2eb p1 p1b
 + preset presetb vbn vbnc vbp vbpc vcmref b0 b1 vdda vssa mdac
-xm2 s1p s1n s2p s2n vrefp vrefn vcm vcmi p1 p1b p1e p1eb p2 p2b
+xm2 s1p s1n s2p s2n vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b
 + preset presetb vbn vbnc vbp vbpc vcmref b2 b3 vdda vssa mdac
-xm3 s2p s2n s3p s3n vrefp vrefn vcm vcmi p2 p2b p2e p2eb p1 p1b
+xm3 s2p s2n s3p s3n vrefp vrefn vcm p2 p2b p2e p2eb p1 p1b
 + preset presetb vbn vbnc vbp vbpc vcmref b4 b5 vdda vssa mdac
-xm4 s3p s3n s4p s4n vrefp vrefn vcm vcmi p1 p1b p1e p1eb p2 p2b
+xm4 s3p s3n s4p s4n vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b
 + preset presetb vbn vbnc vbp vbpc vcmref b6 b7 vdda vssa mdac
-xm5 s4p s4n s5p s5n vrefp vrefn vcm vcmi p2 p2b p2e p2eb p1 p1b
+xm5 s4p s4n s5p s5n vrefp vrefn vcm p2 p2b p2e p2eb p1 p1b
 + preset presetb vbn vbnc vbp vbpc vcmref b8 b9 vdda vssa mdac
-xm6 s5p s5n s6p s6n vrefp vrefn vcm vcmi p1 p1b p1e p1eb p2 p2b
+xm6 s5p s5n s6p s6n vrefp vrefn vcm p1 p1b p1e p1eb p2 p2b
 + preset presetb vbn vbnc vbp vbpc vcmref b10 b11 vdda vssa mdac
 xfl s6p s6n vrefp vrefn p2eb f0 f1 f2 vdda vssa flash
 
