@@ -22,8 +22,9 @@ crp vrefp 0 1n
 crn vrefn 0 1n
 ccm vcm 0 1n
 
-vpd pd 0 0
-vpdb pdb_s 0 {vdd}
+vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vpdb pdb_s 0 pwl(0 0 100n 0 101n {vdd})
+rpd pd_s pd 100
 rpdb pdb_s pdb 100
 vps preset_s 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
 vpsb presetb_s 0 pwl(0 0 1100n 0 1101n {vdd})

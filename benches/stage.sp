@@ -28,9 +28,12 @@ crp vrefp 0 1n
 crn vrefn 0 1n
 ccm vcm 0 1n
 
-* pd low from the start; the CMFB preset held for the first two cycles as the logic does
-vpd pd 0 0
-vpdb pdb_s 0 {vdd}
+* pd released at 100 ns, and the CMFB preset held for the first two cycles as the logic does.
+* The chain starts from its power-down state: an operating point with every stage awake did
+* not converge at ss_1v14_m40 once the top-plate switches were 8u/16u
+vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 101n 0)
+vpdb pdb_s 0 pwl(0 0 100n 0 101n {vdd})
+rpd pd_s pd 100
 rpdb pdb_s pdb 100
 vps preset_s 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
 vpsb presetb_s 0 pwl(0 0 1100n 0 1101n {vdd})

@@ -40,7 +40,4 @@ xmopp outp xa vdda vdda sg13_lv_pmos w=1u l=0.13u
 xmonn outn xb vssa vssa sg13_lv_nmos w=0.5u l=0.13u
 xmonp outn xb vdda vdda sg13_lv_pmos w=1u l=0.13u
 
-* wire load estimate
-cwa xa vssa 2f
-cwb xb vssa 2f
 .ends comparator
