@@ -18,6 +18,13 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
+MIM = (36, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 BOUNDARY = (189, 0)
 PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
 TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
@@ -26,9 +33,6 @@ TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
 CONT_SIZE = 0.16
 VIA_SIZE = 0.19
 STRIP = 0.16            # PCell source and drain strip width
-STRIP_START = 0.07      # first strip's left edge from the active edge
-FINGER_START = 0.34     # first gate's left edge from the active edge
-GATE_PITCH_ADD = 0.38   # strip pitch is the gate length plus this
 GATE_GAP = 0.22         # gate bar's distance from the active edge
 PAD = 0.30              # poly, M1 and M3 landing pads
 M2_PAD = 0.38           # M2 pads that only carry a via stack, for the 0.144 um2 area rule
@@ -102,76 +106,162 @@ class Mos:
         self.kind, self.w, self.l, self.ng = kind, w, l, ng
         self.outer, self.inner, self.gate = outer, inner, gate
         self.finger = snap(w / ng)
-        self.pitch = l + GATE_PITCH_ADD
-        self.width = ng * self.pitch + 0.30
         self.cell = devices.get(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
 
+        # Strip and gate places come from the PCell itself, because under 0.3 um it draws a
+        # dog bone with its own spacing.
+        self.strips = sorted({snap(polygon.bounding_box()[0][0] + CONT_SIZE / 2)
+                              for polygon in self.cell.get_polygons(layer=CONT[0], datatype=CONT[1])})
+        self.gates = sorted({snap(polygon.bounding_box()[0][0])
+                             for polygon in self.cell.get_polygons(layer=GATPOLY[0], datatype=GATPOLY[1])})
+        self.finger = max(self.finger, 0.3)
+        self.width = max(polygon.bounding_box()[1][0] for polygon in self.cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]))
+
     def strip_x(self, k):
-        return STRIP_START + STRIP / 2 + k * self.pitch
+        return self.strips[k]
 
     def place(self, cell, x, base, flip):
         """Active from x to x + width, its outer edge on y = base, growing up, or down when flipped."""
         sign = -1 if flip else 1
         cell.add(gdstk.Reference(self.cell, (x, base), x_reflection=flip))
         rows = range(self.ng + 1)
-        outer = [k for k in rows if k % 2 == 0]
-        inner = [k for k in rows if k % 2 == 1]
-
-        # outer strips, down to the bar (or the rail, where the outer net is a rail)
-        low = BAR_LOW if self.outer not in RAILS else -(RAIL_GAP + RAIL)
-        for k in outer:
-            xs = x + self.strip_x(k)
-            rect(cell, METAL1, xs - STRIP / 2, base, xs + STRIP / 2, base + sign * low)
-        if self.outer not in RAILS:
-            rect(cell, METAL1, x + self.strip_x(outer[0]) - 0.15, base + sign * BAR_LOW,
-                 x + self.strip_x(outer[-1]) + 0.15, base + sign * BAR_HIGH)
-            self.outer_at = (x + self.strip_x(outer[-1]), base + sign * (BAR_LOW + BAR_HIGH) / 2)
-            via_stack(cell, *self.outer_at, top=METAL3, bottom=METAL1, long=False)
-
-        # inner strips, joined on M2 across the middle of the active
-        middle = base + sign * self.finger / 2
-        for k in inner:
-            xs = x + self.strip_x(k)
-            rect(cell, METAL1, xs - 0.105, middle - 0.215, xs + 0.105, middle + 0.215)
-            square(cell, VIA1, xs, middle, VIA_SIZE)
-        reach = max(0.15, 0.24 - (inner[-1] - inner[0]) * self.pitch / 2)
-        rect(cell, METAL2, x + self.strip_x(inner[0]) - reach, middle - WIRE / 2,
-             x + self.strip_x(inner[-1]) + reach, middle + WIRE / 2)
-        self.inner_at = (x + self.strip_x(inner[0]), middle)
-        square(cell, VIA2, *self.inner_at, VIA_SIZE)
-        square(cell, METAL3, *self.inner_at, PAD)
+        self.pins = []
+        self.outer_bar(cell, x, base, sign, [k for k in rows if k % 2 == 0], self.outer)
+        self.strip_line(cell, x, base + sign * self.finger / 2, [k for k in rows if k % 2 == 1], self.inner)
 
         # gate bar and its contact stack in the gap to the left
         bar_low = self.finger + GATE_GAP
         gate_x = x - DEVICE_GAP / 2
-        first = x + FINGER_START
         for k in range(self.ng):
-            left = first + k * self.pitch
-            rect(cell, GATPOLY, left, base + sign * (self.finger + 0.18), left + self.l, base + sign * (bar_low + PAD))
-        rect(cell, GATPOLY, gate_x - PAD / 2, base + sign * bar_low, first + (self.ng - 1) * self.pitch + self.l,
+            left = x + self.gates[k]
+            rect(cell, GATPOLY, left, base + sign * self.finger, left + self.l, base + sign * (bar_low + PAD))
+        rect(cell, GATPOLY, gate_x - PAD / 2, base + sign * bar_low, x + self.gates[-1] + self.l,
              base + sign * (bar_low + PAD))
-        self.gate_at = (gate_x, base + sign * (bar_low + PAD / 2))
-        square(cell, CONT, *self.gate_at, CONT_SIZE)
-        via_stack(cell, *self.gate_at, top=METAL3, bottom=METAL1, long=True)
+        gate_y = base + sign * (bar_low + PAD / 2)
+        square(cell, CONT, gate_x, gate_y, CONT_SIZE)
+        via_stack(cell, gate_x, gate_y, METAL1, METAL3)
+        self.pins.append((self.gate, gate_x, gate_y, METAL3))
+
+    def outer_bar(self, cell, x, base, sign, strips, net):
+        """Strips down to the bar below the active, or on to the rail where the net is one."""
+        low = BAR_LOW if net not in RAILS else -(RAIL_GAP + RAIL)
+        for k in strips:
+            xs = x + self.strip_x(k)
+            rect(cell, METAL1, xs - STRIP / 2, base + sign * 0.1, xs + STRIP / 2, base + sign * low)
+        if net not in RAILS:
+            rect(cell, METAL1, x + self.strip_x(strips[0]) - 0.15, base + sign * BAR_LOW,
+                 x + self.strip_x(strips[-1]) + 0.15, base + sign * BAR_HIGH)
+            at = (x + self.strip_x(strips[-1]), base + sign * (BAR_LOW + BAR_HIGH) / 2)
+            via_stack(cell, *at, METAL1, METAL3, m1_pad=False)
+            self.pins.append((net, *at, METAL3))
+
+    def strip_line(self, cell, x, y, strips, net, pin=0):
+        """Strips joined on M2 across the active at height y."""
+        for k in strips:
+            xs = x + self.strip_x(k)
+            rect(cell, METAL1, xs - 0.105, y - 0.215, xs + 0.105, y + 0.215)
+            square(cell, VIA1, xs, y, VIA_SIZE)
+        reach = max(0.15, 0.24 - (self.strip_x(strips[-1]) - self.strip_x(strips[0])) / 2)
+        rect(cell, METAL2, x + self.strip_x(strips[0]) - reach, y - WIRE / 2,
+             x + self.strip_x(strips[-1]) + reach, y + WIRE / 2)
+        at = (x + self.strip_x(strips[pin]), y)
+        square(cell, VIA2, *at, VIA_SIZE)
+        square(cell, METAL3, *at, PAD)
+        self.pins.append((net, *at, METAL3))
 
     def reach(self):
         """The outer edge of the gate stack, which the channel must clear."""
         return self.finger + GATE_GAP + PAD
 
 
-def via_stack(cell, x, y, top, bottom, long):
-    layers = [METAL1, METAL2, METAL3]
-    for layer in layers[layers.index(bottom):layers.index(top) + 1]:
-        if layer is METAL2:
-            square(cell, METAL2, x, y, M2_PAD)
-        elif layer is METAL1 and long:
-            square(cell, METAL1, x, y, PAD)
-        elif layer is METAL3:
+class Pair(Mos):
+    """A differential pair as one device with shared source strips and fingers in the order
+    ABBA ABBA ABBA, so both halves share one centroid. Strips 0, 4, 8 and 12 are the first
+    drain, strips 2, 6 and 10 the second, and each gate is contacted on its own fingers and
+    joined on M1 above the active: the first at the left end, the second at the right."""
+
+    def __init__(self, devices, w, l, ng, source, drains, gates):
+        super().__init__(devices, "nmos", 2 * w, l, 2 * ng, drains[0], source, gates[0])
+        self.source, self.drains, self.gate_nets = source, drains, gates
+        self.active = self.width
+        self.width = self.active + DEVICE_GAP
+
+    def place(self, cell, x, base, flip):
+        assert not flip
+        cell.add(gdstk.Reference(self.cell, (x, base)))
+        rows = range(self.ng + 1)
+        self.pins = []
+        self.outer_bar(cell, x, base, 1, [k for k in rows if k % 4 == 0], self.drains[0])
+        self.strip_line(cell, x, base + self.finger * 0.3, [k for k in rows if k % 2 == 1], self.source)
+        self.strip_line(cell, x, base + self.finger * 0.7, [k for k in rows if k % 4 == 2], self.drains[1], pin=1)
+
+        # gate lines
+        for side, net in enumerate(self.gate_nets):
+            fingers = [k for k in range(self.ng) if (k % 4 in (0, 3)) == (side == 0)]
+            y = base + self.finger + 0.45 + side * 0.60
+            for k in fingers:
+                left = x + self.gates[k]
+                rect(cell, GATPOLY, left, base + self.finger, left + self.l, y + 0.15)
+                square(cell, CONT, left + self.l / 2, y, CONT_SIZE)
+            end = x - DEVICE_GAP / 2 if side == 0 else x + self.active + DEVICE_GAP / 2
+            far = x + self.gates[fingers[side - 1]] + self.l / 2 + (PAD / 2 if side == 0 else -PAD / 2)
+            rect(cell, METAL1, end, y - PAD / 2, far, y + PAD / 2)
+            via_stack(cell, end, y, METAL1, METAL3)
+            self.pins.append((net, end, y, METAL3))
+
+    def reach(self):
+        return self.finger + 0.45 + 0.60 + PAD
+
+
+class Cap:
+    """A kit cmim with its bottom plate out on an M5 tab at the top left and its top plate on
+    a TopMetal1 tab at the top right, each going on to an M4 vertical."""
+
+    def __init__(self, devices, size, top, bottom):
+        self.size, self.top, self.bottom = size, top, bottom
+        self.cell = devices.get("cmim", w=f"{size:g}u", l=f"{size:g}u")
+        self.width = size + 1.2
+        self.height = size + 2.4
+
+    def place(self, cell, x, y, rail_y):
+        """MIM from (x, y) to (x + size, y + size)."""
+        s = self.size
+        cell.add(gdstk.Reference(self.cell, (x, y)))
+        rect(cell, METAL5, x, y + s + 0.6, x + 1.0, y + s + 1.6)
+        bottom = (x + 0.5, y + s + 1.1)
+        square(cell, VIA4, *bottom, VIA_SIZE)
+        top = (x + s - 1.15, y + s + 1.75)
+        rect(cell, TOPMETAL1, x + s - 1.97, y + s - 1.0, x + s - 0.33, y + s + 2.4)
+        square(cell, TOPVIA1, *top, 0.42)
+        square(cell, METAL5, *top, 1.0)
+        square(cell, VIA4, *top, VIA_SIZE)
+        self.pins = []
+        for net, (px, py) in ((self.bottom, bottom), (self.top, top)):
+            if net == "vssa":
+                rect(cell, METAL4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, rail_y + PAD / 2)
+                via_stack(cell, px, rail_y, METAL1, METAL4, m1_pad=False)
+            else:
+                rect(cell, METAL4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, py + PAD / 2)
+                self.pins.append((net, px, py, METAL4))
+
+
+STACK = [METAL1, METAL2, METAL3, METAL4, METAL5]
+VIAS = [VIA1, VIA2, VIA3, VIA4]
+
+
+def via_stack(cell, x, y, bottom, top, m1_pad=True):
+    """Vias from bottom to top metal, with pads large enough for the area rule on their own."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    for k in range(low, high + 1):
+        if STACK[k] is METAL1:
+            if m1_pad:
+                square(cell, METAL1, x, y, PAD)
+        elif STACK[k] is METAL3 and k == high:
             square(cell, METAL3, x, y, PAD)
-    if layers.index(bottom) <= 0 < layers.index(top):
-        square(cell, VIA1, x, y, VIA_SIZE)
-    if layers.index(bottom) <= 1 < layers.index(top):
-        square(cell, VIA2, x, y, VIA_SIZE)
+        else:
+            square(cell, STACK[k], x, y, M2_PAD)
+    for k in range(low, high):
+        square(cell, VIAS[k], x, y, VIA_SIZE)
 
 
 RAILS = {"vdda", "vssa"}
@@ -202,53 +292,150 @@ def rail_with_taps(cell, name, x0, x1, base, flip):
     return (low, high)
 
 
-def channel(cell, nets, rows, x0, x1, y0, ports):
-    """Horizontal M2 tracks, one a net, from x0 to x1, and an M3 vertical from each terminal."""
+def channel(cell, nets, parts, x0, x1, y0, ports):
+    """Horizontal M2 tracks, one a net, from x0 to x1, and a vertical from each terminal:
+    M3 from the devices, M4 from the capacitors, which lands on an M3 pad at its track."""
     tracks = {net: y0 + (k + 0.5) * TRACK_PITCH for k, net in enumerate(nets)}
-    verticals = list(vertical_wires(rows, tracks))
+    verticals = list(vertical_wires(parts, tracks))
 
     # Each track runs only as far as its last vertical, and a port's track on to the left
     # edge, to keep the coupling between neighbouring tracks small.
     for net, y in tracks.items():
-        xs = [x for name, x, _, _ in verticals if name == net]
+        xs = [x for name, x, *_ in verticals if name == net]
         left = x0 if net in ports else min(xs) - PAD / 2
         rect(cell, METAL2, left, y - WIRE / 2, max(xs) + PAD / 2, y + WIRE / 2)
         if net in ports:
             label(cell, METAL2, net, x0 + 0.2, y, (x0, y - WIRE / 2, x0 + 0.6, y + WIRE / 2))
-    for net, x, low, high in verticals:
-        rect(cell, METAL3, x - WIRE / 2, low, x + WIRE / 2, high)
-        square(cell, VIA2, x, tracks[net], VIA_SIZE)
-    check_spacing(verticals, 0.21)
+    vias = []
+    for net, x, low, high, layer, _ in verticals:
+        rect(cell, layer, x - WIRE / 2, low, x + WIRE / 2, high)
+        if not any(net == other and abs(x - x2) < VIA_SIZE + 0.22 for other, x2 in vias):
+            vias.append((net, x))
+            square(cell, VIA2, x, tracks[net], VIA_SIZE)
+        if layer is METAL4:
+            square(cell, VIA3, x, tracks[net], VIA_SIZE)
+            square(cell, METAL3, x, tracks[net], M2_PAD)
+    check_spacing(verticals)
+
+    # Verticals of one net that come close are joined on M3 where they run side by side.
+    metal3 = [wire for wire in verticals if wire[4] is METAL3]
+    for i, (net, x, low, high, *_) in enumerate(metal3):
+        for other, x2, low2, high2, *_ in metal3[i + 1:]:
+            if net == other and 0 < abs(x - x2) < WIRE + 0.21 and max(low, low2) < min(high, high2):
+                rect(cell, METAL3, x, max(low, low2), x2, min(high, high2))
     return tracks
 
 
-def verticals_clear(nets, devices, y0):
+def verticals_clear(nets, parts, y0):
     tracks = {net: y0 + (k + 0.5) * TRACK_PITCH for k, net in enumerate(nets)}
     try:
-        check_spacing(list(vertical_wires(devices, tracks)), 0.21)
+        check_spacing(list(vertical_wires(parts, tracks)))
     except SystemExit:
         return False
     return True
 
 
-def vertical_wires(devices, tracks):
-    for device in devices:
-        for net, at in ((device.gate, device.gate_at), (device.inner, device.inner_at),
-                        (device.outer, getattr(device, "outer_at", None))):
-            if net in RAILS:
+def vertical_wires(parts, tracks):
+    for part in parts:
+        for net, x, y, layer in part.pins:
+            if net in RAILS and net not in tracks:
                 continue
-            x, y = at
-            yield net, x, min(y, tracks[net]) - PAD / 2, max(y, tracks[net]) + PAD / 2
+            yield net, x, min(y, tracks[net]) - PAD / 2, max(y, tracks[net]) + PAD / 2, layer, tracks[net]
 
 
-def check_spacing(verticals, space):
-    """Vertical M3 wires of different nets must not come closer than space."""
-    for i, (net, x, low, high) in enumerate(verticals):
-        for other, x2, low2, high2 in verticals[i + 1:]:
-            if net == other:
-                continue
-            if abs(x - x2) < WIRE + space - 1e-6 and low < high2 + space and low2 < high + space:
-                raise SystemExit(f"M3 verticals of {net} at x = {x:.3f} and {other} at x = {x2:.3f} collide")
+def check_spacing(verticals, space=0.21):
+    """Verticals of different nets must not come closer than space. On M3 an M4 vertical is
+    only its landing pad at the track."""
+    metal3 = [(net, x, low, high, WIRE) for net, x, low, high, layer, _ in verticals if layer is METAL3]
+    metal3 += [(net, x, y - M2_PAD / 2, y + M2_PAD / 2, M2_PAD) for net, x, _, _, layer, y in verticals
+               if layer is METAL4]
+    metal4 = [(net, x, low, high, WIRE) for net, x, low, high, layer, _ in verticals if layer is METAL4]
+    for wires in (metal3, metal4):
+        for i, (net, x, low, high, width) in enumerate(wires):
+            for other, x2, low2, high2, width2 in wires[i + 1:]:
+                if net != other and abs(x - x2) < (width + width2) / 2 + space - 1e-6 \
+                        and low < high2 + space and low2 < high + space:
+                    raise SystemExit(f"verticals of {net} at x = {x:.3f} and {other} at x = {x2:.3f} collide")
+
+
+def slide(center, fits):
+    """The first offset from center, alternating left and right in 50 nm steps, that fits."""
+    for step in range(800):
+        offset = snap(center + (step // 2 + 1) * 0.05 * (-1) ** step) if step else snap(center)
+        if fits(offset):
+            return offset
+    raise SystemExit("no position clears the verticals")
+
+
+def slide_right(start, fits):
+    for step in range(400):
+        if fits(snap(start + step * 0.05)):
+            return snap(start + step * 0.05)
+    raise SystemExit("no position clears the verticals")
+
+
+def rows_and_channel(name, nmos, pmos, nets, ports, caps=[]):
+    """An n row on the vssa rail and a flipped p row under the vdda rail, with the routing
+    channel between them, and any capacitors in a row below the vssa rail."""
+    cell = gdstk.Cell(name)
+    channel_low = max(device.reach() for device in nmos) + 0.4
+    channel_high = channel_low + len(nets) * TRACK_PITCH
+    p_base = channel_high + 0.4 + max(device.reach() for device in pmos)
+    n_width = sum(DEVICE_GAP + device.width for device in nmos) + DEVICE_GAP
+    p_width = sum(DEVICE_GAP + device.width for device in pmos) + DEVICE_GAP
+    width = snap(max(n_width, p_width))
+    row(cell, nmos, snap((width - n_width) / 2), 0, False)
+    scratch = gdstk.Cell("scratch")
+    rail_y = -(RAIL_GAP + RAIL / 2)
+
+    # The p row, then the capacitor row, slide until no vertical meets another.
+    def p_fits(offset):
+        row(scratch, pmos, offset, p_base, True)
+        return verticals_clear(nets, nmos + pmos, channel_low)
+    shift = slide((width - p_width) / 2, p_fits)
+    row(cell, pmos, shift, p_base, True)
+    width = snap(max(width, shift + p_width))
+
+    # Each capacitor in turn takes the first place right of the last that clears.
+    x = (width - sum(cap.width + CAP_GAP for cap in caps)) / 2
+    for k, cap in enumerate(caps):
+        def cap_fits(offset):
+            cap.place(scratch, offset + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
+            return verticals_clear(nets, nmos + pmos + caps[:k + 1], channel_low)
+        x = slide_right(x, cap_fits)
+        cap.place(cell, x + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
+        x += cap.width + CAP_GAP
+
+    # A rail that a gate needs reaches the channel through a tie at the right end.
+    for net in RAILS & set(nets):
+        tie = Tie(net, width + 0.75, rail_y if net == "vssa" else p_base + RAIL_GAP + RAIL / 2)
+        tie.place(cell)
+        pmos = pmos + [tie]
+        width += 1.5
+
+    # rails, taps and the n well
+    vss = rail_with_taps(cell, "vssa", 0, width, 0, False)
+    vdd = rail_with_taps(cell, "vdda", 0, width, p_base, True)
+    rect(cell, NWELL, 0, p_base - max(device.reach() for device in pmos if hasattr(device, "finger")) + 0.1,
+         width, max(vdd) + 0.4)
+    label(cell, METAL1, "vssa", 0.3, sum(vss) / 2, (0, min(vss), 0.6, max(vss)))
+    label(cell, METAL1, "vdda", 0.3, sum(vdd) / 2, (0, min(vdd), 0.6, max(vdd)))
+
+    channel(cell, nets, nmos + pmos + caps, 0, width, channel_low, ports)
+    return cell
+
+
+class Tie:
+    """An M3 vertical from a rail to its track."""
+
+    def __init__(self, net, x, y):
+        self.pins = [(net, x, y, METAL3)]
+
+    def place(self, cell):
+        via_stack(cell, *self.pins[0][1:3], METAL1, METAL3, m1_pad=False)
+
+
+CAP_GAP = 3.0
 
 
 def comparator(devices):
@@ -278,46 +465,84 @@ def comparator(devices):
     ]
     nets = ["inp", "inn", "refp", "refn", "ssrc", "sa", "sb", "xa", "xb", "outp", "outn", "latch"]
     ports = {"inp", "inn", "refp", "refn", "latch", "outp", "outn"}
-
-    return two_rows("comparator", nmos, pmos, nets, ports)
-
-
-def two_rows(name, nmos, pmos, nets, ports):
-    """An n row on the vssa rail and a flipped p row under the vdda rail, with the routing
-    channel between them."""
-    cell = gdstk.Cell(name)
-    channel_low = max(device.reach() for device in nmos) + 0.4
-    channel_high = channel_low + len(nets) * TRACK_PITCH
-    p_base = channel_high + 0.4 + max(device.reach() for device in pmos)
-    n_width = sum(DEVICE_GAP + device.width for device in nmos) + DEVICE_GAP
-    p_width = sum(DEVICE_GAP + device.width for device in pmos) + DEVICE_GAP
-    width = snap(max(n_width, p_width))
-    row(cell, nmos, snap((width - n_width) / 2), 0, False)
-
-    # The p row slides along the n row until no M3 vertical of one meets one of the other.
-    for step in range(400):
-        shift = snap((width - p_width) / 2 + (step // 2 + 1) * 0.05 * (-1) ** step) if step else snap((width - p_width) / 2)
-        trial = gdstk.Cell("trial")
-        row(trial, pmos, shift, p_base, True)
-        if verticals_clear(nets, nmos + pmos, channel_low):
-            break
-    else:
-        raise SystemExit(f"{name}: no p row position clears the M3 verticals")
-    width = snap(max(width, shift + p_width))
-    row(cell, pmos, shift, p_base, True)
-
-    # rails, taps and the n well
-    vss = rail_with_taps(cell, "vssa", 0, width, 0, False)
-    vdd = rail_with_taps(cell, "vdda", 0, width, p_base, True)
-    rect(cell, NWELL, 0, p_base - max(device.reach() for device in pmos) + 0.1, width, max(vdd) + 0.4)
-    label(cell, METAL1, "vssa", 0.3, sum(vss) / 2, (0, min(vss), 0.6, max(vss)))
-    label(cell, METAL1, "vdda", 0.3, sum(vdd) / 2, (0, min(vdd), 0.6, max(vdd)))
-
-    channel(cell, nets, nmos + pmos, 0, width, channel_low, ports)
-    return cell
+    return rows_and_channel("comparator", nmos, pmos, nets, ports)
 
 
-CELLS = {"comparator": comparator}
+def ota(devices):
+    def n(w, l, ng, outer, inner, gate):
+        return Mos(devices, "nmos", w, l, ng, outer, inner, gate)
+
+    def p(w, l, ng, outer, inner, gate):
+        return Mos(devices, "pmos", w, l, ng, outer, inner, gate)
+
+    # n row: the core, mirror-symmetric about the input pair, then the CMFB switches
+    nmos = [
+        n(2, 2, 1, "vssa", "sp", "vbn"),
+        n(10, 2, 2, "sp", "outp", "vbnc"),
+        n(1, 0.5, 1, "dp", "fp", "vdda"),
+        n(4, 1, 2, "vssa", "tail", "vcmref"),
+        Pair(devices, 30, 0.5, 6, "tail", ("dn", "dp"), ("inp", "inn")),
+        n(4, 1, 2, "vssa", "tail", "cmfb"),
+        n(1, 0.5, 1, "dn", "fn", "vdda"),
+        n(10, 2, 2, "sn", "outn", "vbnc"),
+        n(2, 2, 1, "vssa", "sn", "vbn"),
+        # refresh
+        n(0.3, 0.13, 1, "rtp", "vcmref", "phr"),
+        n(0.15, 0.13, 1, "rtp", "rtp", "phrb"),
+        n(0.3, 0.13, 1, "rbp", "vcm", "phr"),
+        n(0.3, 0.13, 1, "rbn", "vcm", "phr"),
+        n(0.15, 0.13, 1, "rtn", "rtn", "phrb"),
+        n(0.3, 0.13, 1, "rtn", "vcmref", "phr"),
+        # transfer
+        n(0.3, 0.13, 1, "rtp", "cmfb", "pht"),
+        n(0.3, 0.13, 1, "rbp", "outp", "pht"),
+        n(0.3, 0.13, 1, "cmfb", "cmfb", "phtb"),
+        n(0.3, 0.13, 1, "rbn", "outn", "pht"),
+        n(0.3, 0.13, 1, "rtn", "cmfb", "pht"),
+        # preset
+        n(1.2, 0.13, 1, "rtp", "vcmref", "preset"),
+        n(2.4, 0.13, 1, "rbp", "vcm", "preset"),
+        n(1.2, 0.13, 1, "rtp", "cmfb", "preset"),
+        n(2.4, 0.13, 1, "rbp", "outp", "preset"),
+        n(2.4, 0.13, 1, "rbn", "outn", "preset"),
+        n(1.2, 0.13, 1, "rtn", "cmfb", "preset"),
+        n(2.4, 0.13, 1, "rbn", "vcm", "preset"),
+        n(1.2, 0.13, 1, "rtn", "vcmref", "preset"),
+    ]
+    pmos = [
+        p(160, 1, 40, "vdda", "fp", "vbp"),
+        p(16, 0.25, 4, "fp", "outp", "vbpc"),
+        p(16, 0.25, 4, "fn", "outn", "vbpc"),
+        p(160, 1, 40, "vdda", "fn", "vbp"),
+        p(0.3, 0.13, 1, "rbp", "vcm", "phrb"),
+        p(0.3, 0.13, 1, "rbp", "outp", "phtb"),
+        p(2.4, 0.13, 1, "rbp", "vcm", "presetb"),
+        p(2.4, 0.13, 1, "rbp", "outp", "presetb"),
+        p(2.4, 0.13, 1, "rbn", "outn", "presetb"),
+        p(2.4, 0.13, 1, "rbn", "vcm", "presetb"),
+        p(0.3, 0.13, 1, "rbn", "outn", "phtb"),
+        p(0.3, 0.13, 1, "rbn", "vcm", "phrb"),
+    ]
+    caps = [
+        Cap(devices, 14.1, "outp", "vssa"),
+        Cap(devices, 8.1, "cmfb", "outp"),
+        Cap(devices, 5.7, "rtp", "rbp"),
+        Cap(devices, 5.7, "rtn", "rbn"),
+        Cap(devices, 8.1, "cmfb", "outn"),
+        Cap(devices, 14.1, "outn", "vssa"),
+    ]
+
+    # Tracks of the n row's own nets come first and those of the p row last, so that the
+    # verticals of the two rows meet only on the shared tracks in the middle.
+    nets = ["vbn", "vbnc", "vdda", "sp", "sn", "tail", "inp", "inn", "dn", "dp", "vcmref", "phr", "pht",
+            "preset", "rtp", "rtn", "cmfb", "outp", "outn", "fp", "fn", "vcm", "rbp", "rbn",
+            "vbpc", "vbp", "phrb", "phtb", "presetb"]
+    ports = {"inp", "inn", "outp", "outn", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm",
+             "phr", "phrb", "pht", "phtb", "preset", "presetb"}
+    return rows_and_channel("ota", nmos, pmos, nets, ports, caps)
+
+
+CELLS = {"comparator": comparator, "ota": ota}
 
 
 def main(argv):
