@@ -295,7 +295,7 @@ def rail_with_taps(cell, name, x0, x1, base, flip):
 def channel(cell, nets, parts, x0, x1, y0, ports):
     """Horizontal M2 tracks, one a net, from x0 to x1, and a vertical from each terminal:
     M3 from the devices, M4 from the capacitors, which lands on an M3 pad at its track."""
-    tracks = {net: y0 + (k + 0.5) * TRACK_PITCH for k, net in enumerate(nets)}
+    tracks = track_places(nets, y0)
     verticals = list(vertical_wires(parts, tracks))
 
     # Each track runs only as far as its last vertical, and a port's track on to the left
@@ -326,8 +326,13 @@ def channel(cell, nets, parts, x0, x1, y0, ports):
     return tracks
 
 
+def track_places(nets, y0):
+    """Track heights, one a net, where None leaves a track empty to part two sensitive nets."""
+    return {net: y0 + (k + 0.5) * TRACK_PITCH for k, net in enumerate(nets) if net}
+
+
 def verticals_clear(nets, parts, y0):
-    tracks = {net: y0 + (k + 0.5) * TRACK_PITCH for k, net in enumerate(nets)}
+    tracks = track_places(nets, y0)
     try:
         check_spacing(list(vertical_wires(parts, tracks)))
     except SystemExit:
@@ -534,8 +539,10 @@ def ota(devices):
 
     # Tracks of the n row's own nets come first and those of the p row last, so that the
     # verticals of the two rows meet only on the shared tracks in the middle.
-    nets = ["vbn", "vbnc", "vdda", "sp", "sn", "tail", "inp", "inn", "dn", "dp", "vcmref", "phr", "pht",
-            "preset", "rtp", "rtn", "cmfb", "outp", "outn", "fp", "fn", "vcm", "rbp", "rbn",
+    # Each net of a differential pair has mirrored neighbours or empty tracks beside it.
+    nets = ["vbn", "vbnc", "vdda", "phr", "pht", "preset", "vcmref", "rtp", "rtn", "sp", "sn", None,
+            "inp", None, "tail", None, "inn", None, "dn", None, "dp", None, "cmfb", None,
+            "outp", None, "outn", None, "fp", None, "fn", None, "rbp", "vcm", "rbn", None,
             "vbpc", "vbp", "phrb", "phtb", "presetb"]
     ports = {"inp", "inn", "outp", "outn", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm",
              "phr", "phrb", "pht", "phtb", "preset", "presetb"}
