@@ -540,9 +540,9 @@ def ota(devices):
     # Tracks of the n row's own nets come first and those of the p row last, so that the
     # verticals of the two rows meet only on the shared tracks in the middle.
     # Each net of a differential pair has mirrored neighbours or empty tracks beside it.
-    nets = ["vbn", "vbnc", "vdda", "phr", "pht", "preset", "vcmref", "rtp", "rtn", "sp", "sn", None,
-            "inp", None, "tail", None, "inn", None, "dn", None, "dp", None, "cmfb", None,
-            "outp", None, "outn", None, "fp", None, "fn", None, "rbp", "vcm", "rbn", None,
+    nets = ["vbn", "vbnc", "vdda", "phr", "pht", "preset", "sp", "sn", "rtp", "vcmref", "rtn", None,
+            "dn", None, "inp", None, "tail", None, "inn", None, "dp", None,
+            "fp", None, "outp", None, "cmfb", None, "outn", None, "fn", None, "rbp", "vcm", "rbn", None,
             "vbpc", "vbp", "phrb", "phtb", "presetb"]
     ports = {"inp", "inn", "outp", "outn", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm",
              "phr", "phrb", "pht", "phtb", "preset", "presetb"}
