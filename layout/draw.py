@@ -103,9 +103,9 @@ class Mos:
     and its gates by a poly bar that ends in a contact stack beside the device."""
 
     def __init__(self, devices, kind, w, l, ng, outer, inner, gate):
-        self.kind, self.w, self.l, self.ng = kind, w, l, ng
+        self.l, self.ng = l, ng
         self.outer, self.inner, self.gate = outer, inner, gate
-        self.finger = snap(w / ng)
+        self.finger = max(snap(w / ng), 0.3)
         self.cell = devices.get(kind, w=f"{w:g}u", l=f"{l:g}u", ng=ng)
 
         # Strip and gate places come from the PCell itself, because under 0.3 um it draws a
@@ -114,7 +114,6 @@ class Mos:
                               for polygon in self.cell.get_polygons(layer=CONT[0], datatype=CONT[1])})
         self.gates = sorted({snap(polygon.bounding_box()[0][0])
                              for polygon in self.cell.get_polygons(layer=GATPOLY[0], datatype=GATPOLY[1])})
-        self.finger = max(self.finger, 0.3)
         self.width = max(polygon.bounding_box()[1][0] for polygon in self.cell.get_polygons(layer=ACTIV[0], datatype=ACTIV[1]))
 
     def strip_x(self, k):
@@ -238,8 +237,10 @@ class Cap:
         self.pins = []
         for net, (px, py) in ((self.bottom, bottom), (self.top, top)):
             if net == "vssa":
-                rect(cell, METAL4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, rail_y + PAD / 2)
-                via_stack(cell, px, rail_y, METAL1, METAL4, m1_pad=False)
+                # The stack sits low in the rail so that its M2 pad clears the bar stacks above.
+                low_y = rail_y - 0.08
+                rect(cell, METAL4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, low_y + PAD / 2)
+                via_stack(cell, px, low_y, METAL1, METAL4, m1_pad=False)
             else:
                 rect(cell, METAL4, px - WIRE / 2, py - PAD / 2, px + WIRE / 2, py + PAD / 2)
                 self.pins.append((net, px, py, METAL4))
@@ -318,10 +319,10 @@ def channel(cell, nets, parts, x0, x1, y0, ports):
     check_spacing(verticals)
 
     # Verticals of one net that come close are joined on M3 where they run side by side.
-    metal3 = [wire for wire in verticals if wire[4] is METAL3]
-    for i, (net, x, low, high, *_) in enumerate(metal3):
-        for other, x2, low2, high2, *_ in metal3[i + 1:]:
-            if net == other and 0 < abs(x - x2) < WIRE + 0.21 and max(low, low2) < min(high, high2):
+    metal3 = metal3_shapes(verticals)
+    for i, (net, x, low, high, width) in enumerate(metal3):
+        for other, x2, low2, high2, width2 in metal3[i + 1:]:
+            if net == other and 0 < abs(x - x2) < (width + width2) / 2 + 0.21 and max(low, low2) < min(high, high2):
                 rect(cell, METAL3, x, max(low, low2), x2, min(high, high2))
     return tracks
 
@@ -348,12 +349,16 @@ def vertical_wires(parts, tracks):
             yield net, x, min(y, tracks[net]) - PAD / 2, max(y, tracks[net]) + PAD / 2, layer, tracks[net]
 
 
+def metal3_shapes(verticals):
+    """The M3 of every vertical: the wire itself, or for an M4 vertical its pad at the track."""
+    return [(net, x, low, high, WIRE) for net, x, low, high, layer, _ in verticals if layer is METAL3] + \
+        [(net, x, y - M2_PAD / 2, y + M2_PAD / 2, M2_PAD) for net, x, _, _, layer, y in verticals if layer is METAL4]
+
+
 def check_spacing(verticals, space=0.21):
     """Verticals of different nets must not come closer than space. On M3 an M4 vertical is
     only its landing pad at the track."""
-    metal3 = [(net, x, low, high, WIRE) for net, x, low, high, layer, _ in verticals if layer is METAL3]
-    metal3 += [(net, x, y - M2_PAD / 2, y + M2_PAD / 2, M2_PAD) for net, x, _, _, layer, y in verticals
-               if layer is METAL4]
+    metal3 = metal3_shapes(verticals)
     metal4 = [(net, x, low, high, WIRE) for net, x, low, high, layer, _ in verticals if layer is METAL4]
     for wires in (metal3, metal4):
         for i, (net, x, low, high, width) in enumerate(wires):
@@ -379,13 +384,15 @@ def slide_right(start, fits):
     raise SystemExit("no position clears the verticals")
 
 
-def rows_and_channel(name, nmos, pmos, nets, ports, caps=[]):
+def rows_and_channel(name, nmos, pmos, nets, ports, caps=()):
     """An n row on the vssa rail and a flipped p row under the vdda rail, with the routing
     channel between them, and any capacitors in a row below the vssa rail."""
     cell = gdstk.Cell(name)
+    caps = list(caps)
     channel_low = max(device.reach() for device in nmos) + 0.4
     channel_high = channel_low + len(nets) * TRACK_PITCH
-    p_base = channel_high + 0.4 + max(device.reach() for device in pmos)
+    p_reach = max(device.reach() for device in pmos)
+    p_base = channel_high + 0.4 + p_reach
     n_width = sum(DEVICE_GAP + device.width for device in nmos) + DEVICE_GAP
     p_width = sum(DEVICE_GAP + device.width for device in pmos) + DEVICE_GAP
     width = snap(max(n_width, p_width))
@@ -412,21 +419,20 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=[]):
         x += cap.width + CAP_GAP
 
     # A rail that a gate needs reaches the channel through a tie at the right end.
-    for net in RAILS & set(nets):
-        tie = Tie(net, width + 0.75, rail_y if net == "vssa" else p_base + RAIL_GAP + RAIL / 2)
-        tie.place(cell)
-        pmos = pmos + [tie]
+    ties = []
+    for net in sorted(RAILS & set(nets)):
+        ties.append(Tie(net, width + 0.75, rail_y if net == "vssa" else p_base + RAIL_GAP + RAIL / 2))
+        ties[-1].place(cell)
         width += 1.5
 
     # rails, taps and the n well
     vss = rail_with_taps(cell, "vssa", 0, width, 0, False)
     vdd = rail_with_taps(cell, "vdda", 0, width, p_base, True)
-    rect(cell, NWELL, 0, p_base - max(device.reach() for device in pmos if hasattr(device, "finger")) + 0.1,
-         width, max(vdd) + 0.4)
+    rect(cell, NWELL, 0, p_base - p_reach + 0.1, width, max(vdd) + 0.4)
     label(cell, METAL1, "vssa", 0.3, sum(vss) / 2, (0, min(vss), 0.6, max(vss)))
     label(cell, METAL1, "vdda", 0.3, sum(vdd) / 2, (0, min(vdd), 0.6, max(vdd)))
 
-    channel(cell, nets, nmos + pmos + caps, 0, width, channel_low, ports)
+    channel(cell, nets, nmos + pmos + caps + ties, 0, width, channel_low, ports)
     return cell
 
 
