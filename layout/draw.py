@@ -246,6 +246,56 @@ class Cap:
                 self.pins.append((net, px, py, METAL4))
 
 
+class CapArray:
+    """Unit cmims in one row, in the order given: "a" and "b" the two capacitors, "d" a
+    dummy with its plates shorted. The top plates of a and b share a TopMetal1 strap above
+    the row, and the bottom plates come out below it, a on an M3 line and b on an M4 line
+    further down, so that b's drops cross a's line on another layer."""
+
+    def __init__(self, devices, size, order, top, a, b, gap=1.0):
+        self.size, self.order, self.top, self.a, self.b, self.gap = size, order, top, a, b, gap
+        self.cell = devices.get("cmim", w=f"{size:g}u", l=f"{size:g}u")
+        self.pitch = size + 1.2 + gap
+        self.width = len(order) * self.pitch + 1.2
+        self.height = size + 7.2
+
+    def place(self, cell, x, y, rail_y):
+        """The row's lower left corner at (x, y)."""
+        s = self.size
+        units = [(x + 1.2 + k * self.pitch, y + 4.2, kind) for k, kind in enumerate(self.order)]
+        line_a, line_b = y + 2.4, y + 1.6
+        for ux, uy, kind in units:
+            cell.add(gdstk.Reference(self.cell, (ux, uy)))
+            rect(cell, TOPMETAL1, ux + s - 1.97, uy + s - 1.0, ux + s - 0.33, uy + s + (2.4 if kind == "d" else 2.95))
+            if kind == "d":
+                square(cell, TOPVIA1, ux + s - 1.15, uy + s + 1.75, 0.42)
+                rect(cell, METAL5, ux + s - 1.65, uy + s + 0.5, ux + s - 0.65, uy + s + 2.25)
+                continue
+            rect(cell, METAL5, ux, uy - 1.6, ux + 1.0, uy - 0.6)
+            square(cell, VIA4, ux + 0.5, uy - 1.1, VIA_SIZE)
+            end = line_a if kind == "a" else line_b
+            rect(cell, METAL4, ux + 0.35, end - PAD / 2, ux + 0.65, uy - 0.95)
+            if kind == "a":
+                square(cell, VIA3, ux + 0.5, line_a, VIA_SIZE)
+        real = [(ux, uy) for ux, uy, kind in units if kind != "d"]
+        xs_a = [ux + 0.5 for ux, uy, kind in units if kind == "a"]
+        xs_b = [ux + 0.5 for ux, uy, kind in units if kind == "b"]
+        top_y = real[0][1] + s
+
+        # top plate strap, its way down to M4 in the middle, and the bottom plate lines
+        rect(cell, TOPMETAL1, real[0][0] + s - 1.97, top_y + 1.31, real[-1][0] + s - 0.33, top_y + 2.95)
+        middle = real[len(real) // 2][0] + s - 1.15
+        square(cell, TOPVIA1, middle, top_y + 2.13, 0.42)
+        square(cell, METAL5, middle, top_y + 2.13, 1.0)
+        square(cell, VIA4, middle, top_y + 2.13, VIA_SIZE)
+        left, right = x + 0.6, x + self.width - 0.6
+        rect(cell, METAL3, left - PAD / 2, line_a - PAD / 2, max(xs_a) + PAD / 2, line_a + PAD / 2)
+        rect(cell, METAL4, min(xs_b) - PAD / 2, line_b - PAD / 2, right + PAD / 2, line_b + PAD / 2)
+        square(cell, VIA3, left, line_a, VIA_SIZE)
+        self.pins = [(self.top, middle, top_y + 2.13, METAL4), (self.a, left, line_a, METAL4),
+                     (self.b, right, line_b, METAL4)]
+
+
 STACK = [METAL1, METAL2, METAL3, METAL4, METAL5]
 VIAS = [VIA1, VIA2, VIA3, VIA4]
 
@@ -304,7 +354,7 @@ def channel(cell, nets, parts, x0, x1, y0, ports):
     for net, y in tracks.items():
         xs = [x for name, x, *_ in verticals if name == net]
         left = x0 if net in ports else min(xs) - PAD / 2
-        rect(cell, METAL2, left, y - WIRE / 2, max(xs) + PAD / 2, y + WIRE / 2)
+        rect(cell, METAL2, left, y - WIRE / 2, max(max(xs) + PAD / 2, left + 0.5), y + WIRE / 2)
         if net in ports:
             label(cell, METAL2, net, x0 + 0.2, y, (x0, y - WIRE / 2, x0 + 0.6, y + WIRE / 2))
     vias = []
@@ -555,7 +605,31 @@ def ota(devices):
     return rows_and_channel("ota", nmos, pmos, nets, ports, caps)
 
 
-CELLS = {"comparator": comparator, "ota": ota}
+def mdac(devices):
+    switches = [
+        ("vinp", "bsp", "ps", 2), ("vinp", "bfp", "ps", 2), ("tn", "voutp", "pse", 1),
+        ("bfp", "voutp", "pa", 2), ("bsp", "vrefp", "up", 2), ("bsp", "vrefn", "dn", 2),
+        ("bsp", "bsn", "mid", 2),
+        ("bsn", "vrefp", "dn", 2), ("bsn", "vrefn", "up", 2), ("bfn", "voutn", "pa", 2),
+        ("tp", "voutn", "pse", 1), ("vinn", "bfn", "ps", 2), ("vinn", "bsn", "ps", 2),
+    ]
+    # transmission gates: the n device in the n row and the p device, twice as wide, above it
+    nmos = [Mos(devices, "nmos", wn, 0.13, 1, a, b, enable) for a, b, enable, wn in switches]
+    pmos = [Mos(devices, "pmos", 2 * wn, 0.13, 1, a, b, enable + "b") for a, b, enable, wn in switches]
+
+    # Cs and Cf of each side as four 50 fF units each, in common centroid between dummies
+    order = "dabbaabbad"
+    caps = [CapArray(devices, 5.775, order, "tn", "bsp", "bfp"),
+            CapArray(devices, 5.775, order, "tp", "bsn", "bfn")]
+
+    nets = ["ps", "pse", "pa", "up", "dn", "mid", "vinp", "vinn", "vrefp", "vrefn", "bsp", "bsn", "bfp", "bfn",
+            None, "tn", None, "tp", None, "voutp", None, "voutn", None,
+            "psb", "pseb", "pab", "upb", "dnb", "midb"]
+    ports = {"vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "ps", "psb", "pse", "pseb", "pa", "pab"}
+    return rows_and_channel("mdac", nmos, pmos, nets, ports, caps)
+
+
+CELLS = {"comparator": comparator, "ota": ota, "mdac": mdac}
 
 
 def main(argv):
