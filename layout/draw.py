@@ -343,7 +343,7 @@ def rail_with_taps(cell, name, x0, x1, base, flip):
     return (low, high)
 
 
-def channel(cell, nets, parts, x0, x1, y0, ports):
+def channel(cell, nets, parts, x0, x1, y0, ports, comb):
     """Horizontal M2 tracks, one a net, from x0 to x1, and a vertical from each terminal:
     M3 from the devices, M4 from the capacitors, which lands on an M3 pad at its track."""
     tracks = track_places(nets, y0)
@@ -353,10 +353,12 @@ def channel(cell, nets, parts, x0, x1, y0, ports):
     # edge, to keep the coupling between neighbouring tracks small.
     for net, y in tracks.items():
         xs = [x for name, x, *_ in verticals if name == net]
-        left = x0 if net in ports else min(xs) - PAD / 2
-        rect(cell, METAL2, left, y - WIRE / 2, max(max(xs) + PAD / 2, left + 0.5), y + WIRE / 2)
+        left = comb[net] - PAD / 2 if net in ports else min(xs) - PAD / 2
+        rect(cell, METAL2, left, y - WIRE / 2, max(max(xs + [left]) + PAD / 2, left + 0.5), y + WIRE / 2)
         if net in ports:
-            label(cell, METAL2, net, x0 + 0.2, y, (x0, y - WIRE / 2, x0 + 0.6, y + WIRE / 2))
+            via_stack(cell, comb[net], y, METAL2, METAL3)
+            square(cell, METAL3, comb[net], y, M2_PAD)
+            label(cell, METAL2, net, comb[net], y, (left, y - WIRE / 2, left + PAD, y + WIRE / 2))
     vias = []
     for net, x, low, high, layer, _ in verticals:
         rect(cell, layer, x - WIRE / 2, low, x + WIRE / 2, high)
@@ -434,11 +436,18 @@ def slide_right(start, fits):
     raise SystemExit("no position clears the verticals")
 
 
-def rows_and_channel(name, nmos, pmos, nets, ports, caps=()):
+def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
     """An n row on the vssa rail and a flipped p row under the vdda rail, with the routing
-    channel between them, and any capacitors in a row below the vssa rail."""
+    channel between them, any capacitors in a row below the vssa rail and any sub-cells
+    above the vdda rail, left or right of the rows."""
     cell = gdstk.Cell(name)
     caps = list(caps)
+
+    # Port comb: each port and each rail ends in an M3 pad of its own left of the rows, where
+    # the level above can reach it.
+    combed = [net for net in nets if net in ports] + ["vssa", "vdda"]
+    comb = {net: -COMB_PITCH * (len(combed) - k) for k, net in enumerate(combed)}
+    margin = COMB_PITCH * (len(combed) + 1)
     channel_low = max(device.reach() for device in nmos) + 0.4
     channel_high = channel_low + len(nets) * TRACK_PITCH
     p_reach = max(device.reach() for device in pmos)
@@ -451,9 +460,11 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=()):
     rail_y = -(RAIL_GAP + RAIL / 2)
 
     # The p row, then the capacitor row, slide until no vertical meets another.
+    instances = place_above(cell, above, width, p_base + RAIL_GAP + RAIL + 2.0)
+
     def p_fits(offset):
         row(scratch, pmos, offset, p_base, True)
-        return verticals_clear(nets, nmos + pmos, channel_low)
+        return verticals_clear(nets, nmos + pmos + instances, channel_low)
     shift = slide((width - p_width) / 2, p_fits)
     row(cell, pmos, shift, p_base, True)
     width = snap(max(width, shift + p_width))
@@ -463,7 +474,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=()):
     for k, cap in enumerate(caps):
         def cap_fits(offset):
             cap.place(scratch, offset + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
-            return verticals_clear(nets, nmos + pmos + caps[:k + 1], channel_low)
+            return verticals_clear(nets, nmos + pmos + instances + caps[:k + 1], channel_low)
         x = slide_right(x, cap_fits)
         cap.place(cell, x + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
         x += cap.width + CAP_GAP
@@ -476,14 +487,48 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=()):
         width += 1.5
 
     # rails, taps and the n well
-    vss = rail_with_taps(cell, "vssa", 0, width, 0, False)
-    vdd = rail_with_taps(cell, "vdda", 0, width, p_base, True)
-    rect(cell, NWELL, 0, p_base - p_reach + 0.1, width, max(vdd) + 0.4)
-    label(cell, METAL1, "vssa", 0.3, sum(vss) / 2, (0, min(vss), 0.6, max(vss)))
-    label(cell, METAL1, "vdda", 0.3, sum(vdd) / 2, (0, min(vdd), 0.6, max(vdd)))
+    vss = rail_with_taps(cell, "vssa", -margin, width, 0, False)
+    vdd = rail_with_taps(cell, "vdda", -margin, width, p_base, True)
+    rect(cell, NWELL, -margin, p_base - p_reach + 0.1, width, max(vdd) + 0.4)
+    for net, (low, high) in (("vssa", vss), ("vdda", vdd)):
+        label(cell, METAL1, net, comb[net], (low + high) / 2, (-margin, low, width, high))
+        via_stack(cell, comb[net], (low + high) / 2, METAL1, METAL3, m1_pad=False)
+        square(cell, METAL3, comb[net], (low + high) / 2, M2_PAD)
 
-    channel(cell, nets, nmos + pmos + caps + ties, 0, width, channel_low, ports)
+    channel(cell, nets, nmos + pmos + instances + caps + ties, 0, width, channel_low, ports, comb)
+    tracks = track_places(nets, channel_low)
+    COMBS[name] = {net: (comb[net], tracks[net]) for net in combed if net in ports}
+    COMBS[name].update(vssa=(comb["vssa"], sum(vss) / 2), vdda=(comb["vdda"], sum(vdd) / 2))
     return cell
+
+
+COMBS = {}
+COMB_PITCH = 0.6
+
+
+class Instance:
+    """A sub-cell placed with its origin at (x, y), its comb pads as pins on the nets given."""
+
+    def __init__(self, cell, nets, x, y):
+        self.cell, self.x, self.y = cell, x, y
+        self.pins = [(nets[port], x + px, y + py, METAL3) for port, (px, py) in COMBS[cell.name].items()]
+
+
+def place_above(cell, above, width, floor):
+    """Sub-cells left of the rows, right to left from x = 0, and right of them."""
+    instances = []
+    left, right = -COMB_PITCH * 40, width + 10.0
+    for sub, nets, side in above:
+        (x0, y0), (x1, y1) = sub.bounding_box()
+        if side == "left":
+            x = left - x1
+            left = x + x0 - 10.0
+        else:
+            x = right - x0
+            right = x + x1 + 10.0
+        instances.append(Instance(sub, nets, snap(x), snap(floor - y0)))
+        cell.add(gdstk.Reference(sub, (snap(x), snap(floor - y0))))
+    return instances
 
 
 class Tie:
