@@ -353,12 +353,12 @@ def channel(cell, nets, parts, x0, x1, y0, ports, comb):
     # edge, to keep the coupling between neighbouring tracks small.
     for net, y in tracks.items():
         xs = [x for name, x, *_ in verticals if name == net]
-        left = comb[net] - PAD / 2 if net in ports else min(xs) - PAD / 2
-        rect(cell, METAL2, left, y - WIRE / 2, max(max(xs + [left]) + PAD / 2, left + 0.5), y + WIRE / 2)
         if net in ports:
+            xs.append(comb[net])
             via_stack(cell, comb[net], y, METAL2, METAL3)
             square(cell, METAL3, comb[net], y, M2_PAD)
-            label(cell, METAL2, net, comb[net], y, (left, y - WIRE / 2, left + PAD, y + WIRE / 2))
+            label(cell, METAL2, net, comb[net], y, (comb[net] - PAD / 2, y - WIRE / 2, comb[net] + PAD / 2, y + WIRE / 2))
+        rect(cell, METAL2, min(xs) - PAD / 2, y - WIRE / 2, max(max(xs) + PAD / 2, min(xs) + 0.35), y + WIRE / 2)
     vias = []
     for net, x, low, high, layer, _ in verticals:
         rect(cell, layer, x - WIRE / 2, low, x + WIRE / 2, high)
@@ -667,11 +667,27 @@ def mdac(devices):
     caps = [CapArray(devices, 5.775, order, "tn", "bsp", "bfp"),
             CapArray(devices, 5.775, order, "tp", "bsn", "bfn")]
 
-    nets = ["ps", "pse", "pa", "up", "dn", "mid", "vinp", "vinn", "vrefp", "vrefn", "bsp", "bsn", "bfp", "bfn",
+    # comparators on the left, the OTA on the right, both above the switches
+    latch, amplifier = comparator(devices), ota(devices)
+    devices.library.add(latch, amplifier)
+    supplies = {"vdda": "vdda", "vssa": "vssa"}
+    above = [
+        (latch, dict(supplies, inp="vinp", inn="vinn", refp="vrefp", refn="vrefn", latch="pseb",
+                      outp="dh", outn="dhn"), "left"),
+        (latch, dict(supplies, inp="vinp", inn="vinn", refp="vrefn", refn="vrefp", latch="pseb",
+                      outp="dl", outn="dln"), "left"),
+        (amplifier, dict(supplies, inp="tp", inn="tn", outp="voutp", outn="voutn", vbn="vbn", vbnc="vbnc",
+                         vbp="vbp", vbpc="vbpc", vcmref="vcmref", vcm="vcm", phr="ps", phrb="psb", pht="pa",
+                         phtb="pab", preset="preset", presetb="presetb"), "right"),
+    ]
+
+    nets = ["vssa", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm", "preset", "presetb", "dh", "dhn", "dl", "dln",
+            "ps", "pse", "pa", "up", "dn", "mid", "vinp", "vinn", "vrefp", "vrefn", "bsp", "bsn", "bfp", "bfn",
             None, "tn", None, "tp", None, "voutp", None, "voutn", None,
-            "psb", "pseb", "pab", "upb", "dnb", "midb"]
-    ports = {"vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "ps", "psb", "pse", "pseb", "pa", "pab"}
-    return rows_and_channel("mdac", nmos, pmos, nets, ports, caps)
+            "psb", "pseb", "pab", "upb", "dnb", "midb", "vdda"]
+    ports = {"vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "ps", "psb", "pse", "pseb", "pa", "pab",
+             "preset", "presetb", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "dl", "dh"}
+    return rows_and_channel("mdac", nmos, pmos, nets, ports, caps, above)
 
 
 CELLS = {"comparator": comparator, "ota": ota, "mdac": mdac}
