@@ -497,8 +497,8 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
 
     channel(cell, nets, nmos + pmos + instances + caps + ties, 0, width, channel_low, ports, comb)
     tracks = track_places(nets, channel_low)
-    COMBS[name] = {net: (comb[net], tracks[net]) for net in combed if net in ports}
-    COMBS[name].update(vssa=(comb["vssa"], sum(vss) / 2), vdda=(comb["vdda"], sum(vdd) / 2))
+    COMBS[name] = [(net, comb[net], tracks[net]) for net in combed if net in ports]
+    COMBS[name] += [("vssa", comb["vssa"], sum(vss) / 2), ("vdda", comb["vdda"], sum(vdd) / 2)]
     return cell
 
 
@@ -507,11 +507,11 @@ COMB_PITCH = 0.6
 
 
 class Instance:
-    """A sub-cell placed with its origin at (x, y), its comb pads as pins on the nets given."""
+    """A sub-cell placed with its origin at (x, y), its M3 pads as pins on the nets given."""
 
     def __init__(self, cell, nets, x, y):
         self.cell, self.x, self.y = cell, x, y
-        self.pins = [(nets[port], x + px, y + py, METAL3) for port, (px, py) in COMBS[cell.name].items()]
+        self.pins = [(nets[port], x + px, y + py, METAL3) for port, px, py in COMBS[cell.name]]
 
 
 def place_above(cell, above, width, floor):
@@ -650,6 +650,63 @@ def ota(devices):
     return rows_and_channel("ota", nmos, pmos, nets, ports, caps)
 
 
+STDCELLS = PDK / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+STD_GAP = 1.2           # between standard cells, for the output pin's jog
+TAP = 2.2               # tap region left of the row
+
+
+def decode(library, gates):
+    """Kit standard cells in one row with taps at its left end. Each pin gets an M3 pad, the
+    output's on an M2 jog into the gap to its right, because the pins are too close for
+    M3 verticals of their own."""
+    cell = gdstk.Cell("decode")
+    kit = {one.name: one for one in gdstk.read_gds(str(STDCELLS)).cells}
+    COMBS["decode"] = []
+    x = TAP
+    for kind, pins in gates:
+        std = kit[kind]
+        if std.name not in {one.name for one in library.cells}:
+            library.add(std)
+        cell.add(gdstk.Reference(std, (x, 0)))
+        shapes = {label.text: label.origin for label in std.labels}
+        boxes = [polygon.bounding_box() for polygon in std.get_polygons(layer=PIN[METAL1][0], datatype=PIN[METAL1][1])]
+        right = std.bounding_box()[1][0] - 0.24
+        for port, net in pins.items():
+            (x0, y0), (x1, y1) = next(box for box in boxes if box[0][0] <= shapes[port][0] <= box[1][0]
+                                      and box[0][1] <= shapes[port][1] <= box[1][1])
+            px, py = snap(x + (x0 + x1) / 2), snap((y0 + y1) / 2)
+            if port == "Y":
+                py = y1 - 0.3
+                square(cell, VIA1, px, py, VIA_SIZE)
+                jog = x + right + STD_GAP / 2
+                rect(cell, METAL2, px - 0.19, py - WIRE / 2, jog + 0.19, py + WIRE / 2)
+                px = jog
+            else:
+                square(cell, VIA1, px, py, VIA_SIZE)
+            # Narrow tall pads, as the input pins of the nand3 are only 0.555 um apart.
+            for layer in (METAL2, METAL3):
+                rect(cell, layer, px - 0.13, py - 0.28, px + 0.13, py + 0.28)
+            square(cell, VIA2, px, py, VIA_SIZE)
+            COMBS["decode"].append((net, px, py))
+        x += right + STD_GAP
+
+    # rails through the gaps, an n tap and a substrate tap at the left end, and one n well
+    well = [polygon.bounding_box() for polygon in kit[gates[0][0]].get_polygons(layer=NWELL[0], datatype=NWELL[1])]
+    rect(cell, NWELL, 0, min(box[0][1] for box in well), x, max(box[1][1] for box in well))
+    for net, y in (("vssa", 0.0), ("vdda", 3.78)):
+        rect(cell, METAL1, 0, y - 0.22, x, y + 0.22)
+        rect(cell, ACTIV, 0.3, y - 0.15, TAP - 0.5, y + 0.15)
+        if net == "vssa":
+            rect(cell, PSD, 0.27, y - 0.18, TAP - 0.47, y + 0.18)
+        stack = 0.6 if net == "vssa" else 1.4
+        for contact in (0.55, 0.91, 1.27):
+            square(cell, CONT, contact, y, CONT_SIZE)
+        via_stack(cell, stack, y, METAL1, METAL3, m1_pad=False)
+        square(cell, METAL3, stack, y, M2_PAD)
+        COMBS["decode"].append((net, stack, y))
+    return cell
+
+
 def mdac(devices):
     switches = [
         ("vinp", "bsp", "ps", 2), ("vinp", "bfp", "ps", 2), ("tn", "voutp", "pse", 1),
@@ -669,13 +726,22 @@ def mdac(devices):
 
     # comparators on the left, the OTA on the right, both above the switches
     latch, amplifier = comparator(devices), ota(devices)
-    devices.library.add(latch, amplifier)
+    gates = decode(devices.library, [
+        ("sg13g2_nand2_1", dict(Y="upb", A="pa", B="dh")),
+        ("sg13g2_inv_1", dict(Y="up", A="upb")),
+        ("sg13g2_nand3_1", dict(Y="midb", A="pa", B="dl", C="dhn")),
+        ("sg13g2_inv_1", dict(Y="mid", A="midb")),
+        ("sg13g2_nand2_1", dict(Y="dnb", A="pa", B="dln")),
+        ("sg13g2_inv_1", dict(Y="dn", A="dnb")),
+    ])
+    devices.library.add(latch, amplifier, gates)
     supplies = {"vdda": "vdda", "vssa": "vssa"}
     above = [
         (latch, dict(supplies, inp="vinp", inn="vinn", refp="vrefp", refn="vrefn", latch="pseb",
                       outp="dh", outn="dhn"), "left"),
         (latch, dict(supplies, inp="vinp", inn="vinn", refp="vrefn", refn="vrefp", latch="pseb",
                       outp="dl", outn="dln"), "left"),
+        (gates, {net: net for net, *_ in COMBS["decode"]}, "left"),
         (amplifier, dict(supplies, inp="tp", inn="tn", outp="voutp", outn="voutn", vbn="vbn", vbnc="vbnc",
                          vbp="vbp", vbpc="vbpc", vcmref="vcmref", vcm="vcm", phr="ps", phrb="psb", pht="pa",
                          phtb="pab", preset="preset", presetb="presetb"), "right"),
