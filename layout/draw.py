@@ -349,11 +349,11 @@ def channel(cell, nets, parts, x0, x1, y0, ports, comb):
     tracks = track_places(nets, y0)
     verticals = list(vertical_wires(parts, tracks))
 
-    # Each track runs only as far as its last vertical, and a port's track on to the left
-    # edge, to keep the coupling between neighbouring tracks small.
+    # Each track runs only as far as its last vertical, and a port's track on to its comb
+    # pad, to keep the coupling between neighbouring tracks small.
     for net, y in tracks.items():
         xs = [x for name, x, *_ in verticals if name == net]
-        if net in ports:
+        if net in ports and net not in RAILS:
             xs.append(comb[net])
             via_stack(cell, comb[net], y, METAL2, METAL3)
             square(cell, METAL3, comb[net], y, M2_PAD)
@@ -445,7 +445,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
 
     # Port comb: each port and each rail ends in an M3 pad of its own left of the rows, where
     # the level above can reach it.
-    combed = [net for net in nets if net in ports] + ["vssa", "vdda"]
+    combed = list(ports) + [net for net in ("vssa", "vdda") if net not in ports]
     comb = {net: -COMB_PITCH * (len(combed) - k) for k, net in enumerate(combed)}
     margin = COMB_PITCH * (len(combed) + 1)
     channel_low = max(device.reach() for device in nmos) + 0.4
@@ -497,13 +497,13 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
 
     channel(cell, nets, nmos + pmos + instances + caps + ties, 0, width, channel_low, ports, comb)
     tracks = track_places(nets, channel_low)
-    COMBS[name] = [(net, comb[net], tracks[net]) for net in combed if net in ports]
+    COMBS[name] = [(net, comb[net], tracks[net]) for net in combed if net not in RAILS]
     COMBS[name] += [("vssa", comb["vssa"], sum(vss) / 2), ("vdda", comb["vdda"], sum(vdd) / 2)]
     return cell
 
 
 COMBS = {}
-COMB_PITCH = 0.6
+COMB_PITCH = 1.0
 
 
 class Instance:
@@ -570,7 +570,7 @@ def comparator(devices):
         Mos(devices, "pmos", 1, 0.13, 1, "vdda", "outn", "xb"),
     ]
     nets = ["inp", "inn", "refp", "refn", "ssrc", "sa", "sb", "xa", "xb", "outp", "outn", "latch"]
-    ports = {"inp", "inn", "refp", "refn", "latch", "outp", "outn"}
+    ports = ["inp", "vssa", "inn", "refp", "refn", "latch", "outp", "vdda", "outn"]
     return rows_and_channel("comparator", nmos, pmos, nets, ports)
 
 
@@ -645,8 +645,9 @@ def ota(devices):
             "dn", None, "inp", None, "tail", None, "inn", None, "dp", None,
             "fp", None, "outp", None, "cmfb", None, "outn", None, "fn", None, "rbp", "vcm", "rbn", None,
             "vbpc", "vbp", "phrb", "phtb", "presetb"]
-    ports = {"inp", "inn", "outp", "outn", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm",
-             "phr", "phrb", "pht", "phtb", "preset", "presetb"}
+    # comb order: the supplies part the inputs from each other and from the outputs
+    ports = ["inp", "vssa", "inn", "vdda", "vbn", "outp", "vbnc", "vbp", "vbpc", "vcmref", "outn", "vcm",
+             "phr", "phrb", "pht", "phtb", "preset", "presetb"]
     return rows_and_channel("ota", nmos, pmos, nets, ports, caps)
 
 
@@ -749,10 +750,10 @@ def mdac(devices):
 
     nets = ["vssa", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm", "preset", "presetb", "dh", "dhn", "dl", "dln",
             "ps", "pse", "pa", "up", "dn", "mid", "vinp", "vinn", "vrefp", "vrefn", "bsp", "bsn", "bfp", "bfn",
-            None, "tn", None, "tp", None, "voutp", None, "voutn", None,
-            "psb", "pseb", "pab", "upb", "dnb", "midb", "vdda"]
-    ports = {"vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "ps", "psb", "pse", "pseb", "pa", "pab",
-             "preset", "presetb", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "dl", "dh"}
+            None, "tn", None, "vdda", None, "tp", None, "voutp", None, "voutn", None,
+            "psb", "pseb", "pab", "upb", "dnb", "midb"]
+    ports = ["vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "ps", "psb", "pse", "pseb", "pa", "pab",
+             "preset", "presetb", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "dl", "dh"]
     return rows_and_channel("mdac", nmos, pmos, nets, ports, caps, above)
 
 
