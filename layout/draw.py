@@ -18,7 +18,6 @@ VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 NWELL = (31, 0)
-MIM = (36, 0)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
 VIA4 = (66, 0)
@@ -343,8 +342,8 @@ def rail_with_taps(cell, name, x0, x1, base, flip):
     return (low, high)
 
 
-def channel(cell, nets, parts, x0, x1, y0, ports, comb):
-    """Horizontal M2 tracks, one a net, from x0 to x1, and a vertical from each terminal:
+def channel(cell, nets, parts, y0, ports, comb):
+    """Horizontal M2 tracks, one a net, and a vertical from each terminal:
     M3 from the devices, M4 from the capacitors, which lands on an M3 pad at its track."""
     tracks = track_places(nets, y0)
     verticals = list(vertical_wires(parts, tracks))
@@ -459,9 +458,9 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
     scratch = gdstk.Cell("scratch")
     rail_y = -(RAIL_GAP + RAIL / 2)
 
-    # The p row, then the capacitor row, slide until no vertical meets another.
-    instances = place_above(cell, above, width, p_base + RAIL_GAP + RAIL + 2.0)
+    instances = place_above(cell, above, -margin - 10.0, width + 10.0, p_base + RAIL_GAP + RAIL + 2.0)
 
+    # The p row, then the capacitor row, slide until no vertical meets another.
     def p_fits(offset):
         row(scratch, pmos, offset, p_base, True)
         return verticals_clear(nets, nmos + pmos + instances, channel_low)
@@ -495,7 +494,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
         via_stack(cell, comb[net], (low + high) / 2, METAL1, METAL3, m1_pad=False)
         square(cell, METAL3, comb[net], (low + high) / 2, M2_PAD)
 
-    channel(cell, nets, nmos + pmos + instances + caps + ties, 0, width, channel_low, ports, comb)
+    channel(cell, nets, nmos + pmos + instances + caps + ties, channel_low, ports, comb)
     tracks = track_places(nets, channel_low)
     COMBS[name] = [(net, comb[net], tracks[net]) for net in combed if net not in RAILS]
     COMBS[name] += [("vssa", comb["vssa"], sum(vss) / 2), ("vdda", comb["vdda"], sum(vdd) / 2)]
@@ -510,14 +509,12 @@ class Instance:
     """A sub-cell placed with its origin at (x, y), its M3 pads as pins on the nets given."""
 
     def __init__(self, cell, nets, x, y):
-        self.cell, self.x, self.y = cell, x, y
         self.pins = [(nets[port], x + px, y + py, METAL3) for port, px, py in COMBS[cell.name]]
 
 
-def place_above(cell, above, width, floor):
-    """Sub-cells left of the rows, right to left from x = 0, and right of them."""
+def place_above(cell, above, left, right, floor):
+    """Sub-cells on the floor given, right to left from left and left to right from right."""
     instances = []
-    left, right = -COMB_PITCH * 40, width + 10.0
     for sub, nets, side in above:
         (x0, y0), (x1, y1) = sub.bounding_box()
         if side == "left":
