@@ -10,11 +10,6 @@ xcsp tn bsp cap_cmim w=11.55u l=11.55u
 xcfp tn bfp cap_cmim w=11.55u l=11.55u
 xcsn tp bsn cap_cmim w=11.55u l=11.55u
 xcfn tp bfn cap_cmim w=11.55u l=11.55u
-* bottom-plate parasitic estimate, 5 %
-cbsp bsp vssa 10f
-cbfp bfp vssa 10f
-cbsn bsn vssa 10f
-cbfn bfn vssa 10f
 
 * sample
 xssp vinp bsp ps psb vdda vssa tgate
@@ -56,11 +51,6 @@ xrmd bsp bsn mid midb vdda vssa tgate
 
 xota tp tn voutp voutn vbn vbnc vbp vbpc vcmref vcm ps psb pa pab preset presetb vdda vssa ota
 
-* wire load estimate
-cwtp tp vssa 5f
-cwtn tn vssa 5f
-cwop voutp vssa 10f
-cwon voutn vssa 10f
 
 * power-down clamps
 * In power-down the clock generator holds pse high with ps low, and preset is high. Only

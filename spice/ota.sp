@@ -54,10 +54,6 @@ xccp cmfb outp cap_cmim w=8.1u l=8.1u
 xccn cmfb outn cap_cmim w=8.1u l=8.1u
 xcrp rtp rbp cap_cmim w=5.7u l=5.7u
 xcrn rtn rbn cap_cmim w=5.7u l=5.7u
-cbcp outp vssa 5f
-cbcn outn vssa 5f
-cbrp rbp vssa 2.5f
-cbrn rbn vssa 2.5f
 
 * refresh: refresh capacitors between vcm and vcmref
 * small switches, as 50 fF settles in a few ns even at 100 kohm, and half-size dummies
@@ -106,11 +102,4 @@ xptbnp rbn presetb outn vdda sg13_lv_pmos w=2.4u l=0.13u
 xcop outp vssa cap_cmim w=14.1u l=14.1u
 xcon outn vssa cap_cmim w=14.1u l=14.1u
 
-* wire load estimate
-cwfp fp vssa 3f
-cwfn fn vssa 3f
-cwcm cmfb vssa 2f
-cwtl tail vssa 3f
-cwop outp vssa 5f
-cwon outn vssa 5f
 .ends ota
