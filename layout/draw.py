@@ -707,15 +707,19 @@ def decode(library, gates):
 
 def mdac(devices):
     switches = [
-        ("vinp", "bsp", "ps", 2), ("vinp", "bfp", "ps", 2), ("tn", "voutp", "pse", 1),
-        ("bfp", "voutp", "pa", 2), ("bsp", "vrefp", "up", 2), ("bsp", "vrefn", "dn", 2),
-        ("bsp", "bsn", "mid", 2),
-        ("bsn", "vrefp", "dn", 2), ("bsn", "vrefn", "up", 2), ("bfn", "voutn", "pa", 2),
-        ("tp", "voutn", "pse", 1), ("vinn", "bfn", "ps", 2), ("vinn", "bsn", "ps", 2),
+        ("vinp", "bsp", "ps", 2, 1), ("vinp", "bfp", "ps", 2, 1), ("tn", "voutp", "pse", 8, 4),
+        ("bfp", "voutp", "pa", 2, 1), ("bsp", "vrefp", "up", 2, 1), ("bsp", "vrefn", "dn", 2, 1),
+        ("bsp", "bsn", "mid", 2, 1),
+        ("bsn", "vrefp", "dn", 2, 1), ("bsn", "vrefn", "up", 2, 1), ("bfn", "voutn", "pa", 2, 1),
+        ("tp", "voutn", "pse", 8, 4), ("vinn", "bfn", "ps", 2, 1), ("vinn", "bsn", "ps", 2, 1),
     ]
     # transmission gates: the n device in the n row and the p device, twice as wide, above it
-    nmos = [Mos(devices, "nmos", wn, 0.13, 1, a, b, enable) for a, b, enable, wn in switches]
-    pmos = [Mos(devices, "pmos", 2 * wn, 0.13, 1, a, b, enable + "b") for a, b, enable, wn in switches]
+    nmos = [Mos(devices, "nmos", wn, 0.13, ng, a, b, enable) for a, b, enable, wn, ng in switches]
+    pmos = [Mos(devices, "pmos", 2 * wn, 0.13, ng, a, b, enable + "b") for a, b, enable, wn, ng in switches]
+
+    # power-down clamps on the bottom plates, at both ends of the n row
+    clamps = [Mos(devices, "nmos", 0.15, 0.13, 1, "vssa", plate, "pdl") for plate in ("bsp", "bfp", "bfn", "bsn")]
+    nmos = clamps[:2] + nmos + clamps[2:]
 
     # Cs and Cf of each side as four 50 fF units each, in common centroid between dummies
     order = "dabbaabbad"
@@ -731,6 +735,8 @@ def mdac(devices):
         ("sg13g2_inv_1", dict(Y="mid", A="midb")),
         ("sg13g2_nand2_1", dict(Y="dnb", A="pa", B="dln")),
         ("sg13g2_inv_1", dict(Y="dn", A="dnb")),
+        ("sg13g2_nand3_1", dict(Y="pdn", A="preset", B="pse", C="psb")),
+        ("sg13g2_inv_1", dict(Y="pdl", A="pdn")),
     ])
     devices.library.add(latch, amplifier, gates)
     supplies = {"vdda": "vdda", "vssa": "vssa"}
@@ -748,7 +754,7 @@ def mdac(devices):
     nets = ["vssa", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm", "preset", "presetb", "dh", "dhn", "dl", "dln",
             "ps", "pse", "pa", "up", "dn", "mid", "vinp", "vinn", "vrefp", "vrefn", "bsp", "bsn", "bfp", "bfn",
             None, "tn", None, "vdda", None, "tp", None, "voutp", None, "voutn", None,
-            "psb", "pseb", "pab", "upb", "dnb", "midb"]
+            "psb", "pseb", "pab", "upb", "dnb", "midb", "pdn", "pdl"]
     ports = ["vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "ps", "psb", "pse", "pseb", "pa", "pab",
              "preset", "presetb", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "dl", "dh"]
     return rows_and_channel("mdac", nmos, pmos, nets, ports, caps, above)
