@@ -1,5 +1,6 @@
 """Draws the first MDAC stage's cells (comparator, ota, mdac) into build/layout/CELL.gds."""
 
+import math
 import os
 import sys
 import tempfile
@@ -248,11 +249,13 @@ class Cap:
 class CapArray:
     """Unit cmims in one row, in the order given: "a" and "b" the two capacitors, "d" a
     dummy with its plates shorted. The top plates of a and b share a TopMetal1 strap above
-    the row, and the bottom plates come out below it, a on an M3 line and b on an M4 line
+    the row, which goes down to M4 over the first or last real unit (tap "left" or
+    "right"), and the bottom plates come out below it, a on an M3 line and b on an M4 line
     further down, so that b's drops cross a's line on another layer."""
 
-    def __init__(self, devices, size, order, top, a, b, gap=1.0):
+    def __init__(self, devices, size, order, top, a, b, tap, gap=1.0):
         self.size, self.order, self.top, self.a, self.b, self.gap = size, order, top, a, b, gap
+        self.tap = tap
         self.cell = devices.get("cmim", w=f"{size:g}u", l=f"{size:g}u")
         self.pitch = size + 1.2 + gap
         self.width = len(order) * self.pitch + 1.2
@@ -281,17 +284,17 @@ class CapArray:
         xs_b = [ux + 0.5 for ux, uy, kind in units if kind == "b"]
         top_y = real[0][1] + s
 
-        # top plate strap, its way down to M4 in the middle, and the bottom plate lines
+        # top plate strap, its way down to M4 at the tap end, and the bottom plate lines
         rect(cell, TOPMETAL1, real[0][0] + s - 1.97, top_y + 1.31, real[-1][0] + s - 0.33, top_y + 2.95)
-        middle = real[len(real) // 2][0] + s - 1.15
-        square(cell, TOPVIA1, middle, top_y + 2.13, 0.42)
-        square(cell, METAL5, middle, top_y + 2.13, 1.0)
-        square(cell, VIA4, middle, top_y + 2.13, VIA_SIZE)
+        end = real[0 if self.tap == "left" else -1][0] + s - 1.15
+        square(cell, TOPVIA1, end, top_y + 2.13, 0.42)
+        square(cell, METAL5, end, top_y + 2.13, 1.0)
+        square(cell, VIA4, end, top_y + 2.13, VIA_SIZE)
         left, right = x + 0.6, x + self.width - 0.6
         rect(cell, METAL3, left - PAD / 2, line_a - PAD / 2, max(xs_a) + PAD / 2, line_a + PAD / 2)
         rect(cell, METAL4, min(xs_b) - PAD / 2, line_b - PAD / 2, right + PAD / 2, line_b + PAD / 2)
         square(cell, VIA3, left, line_a, VIA_SIZE)
-        self.pins = [(self.top, middle, top_y + 2.13, METAL4), (self.a, left, line_a, METAL4),
+        self.pins = [(self.top, end, top_y + 2.13, METAL4), (self.a, left, line_a, METAL4),
                      (self.b, right, line_b, METAL4)]
 
 
@@ -458,7 +461,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
     scratch = gdstk.Cell("scratch")
     rail_y = -(RAIL_GAP + RAIL / 2)
 
-    instances = place_above(cell, above, -margin - 10.0, width + 10.0, p_base + RAIL_GAP + RAIL + 2.0)
+    instances, center = place_above(cell, above, -margin - 10.0, width + 1.0, p_base + RAIL_GAP + RAIL + 2.0)
 
     # The p row, then the capacitor row, slide until no vertical meets another.
     def p_fits(offset):
@@ -469,7 +472,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
     width = snap(max(width, shift + p_width))
 
     # Each capacitor in turn takes the first place right of the last that clears.
-    x = (width - sum(cap.width + CAP_GAP for cap in caps)) / 2
+    x = (width if center is None else 2 * center) / 2 - sum(cap.width + CAP_GAP for cap in caps) / 2
     for k, cap in enumerate(caps):
         def cap_fits(offset):
             cap.place(scratch, offset + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
@@ -506,26 +509,39 @@ COMB_PITCH = 1.0
 
 
 class Instance:
-    """A sub-cell placed with its origin at (x, y), its M3 pads as pins on the nets given."""
+    """A sub-cell placed with its origin at (x, y), its M3 pads as pins on the nets given.
+    A turned one is rotated a quarter turn anticlockwise."""
 
-    def __init__(self, cell, nets, x, y):
-        self.pins = [(nets[port], x + px, y + py, METAL3) for port, px, py in COMBS[cell.name]]
+    def __init__(self, cell, nets, x, y, turned=False):
+        self.pins = [(nets[port], x - py, y + px, METAL3) if turned else (nets[port], x + px, y + py, METAL3)
+                     for port, px, py in COMBS[cell.name]]
 
 
 def place_above(cell, above, left, right, floor):
-    """Sub-cells on the floor given, right to left from left and left to right from right."""
+    """Sub-cells on the floor given, right to left from left and left to right from right.
+    A "turned" one goes on the right with its comb facing down, so that its pads sit right
+    above the channel's end, and the middle of the pads of the nets given is returned."""
     instances = []
+    center = None
     for sub, nets, side in above:
         (x0, y0), (x1, y1) = sub.bounding_box()
         if side == "left":
             x = left - x1
             left = x + x0 - 10.0
-        else:
+        elif side == "right":
             x = right - x0
             right = x + x1 + 10.0
+        else:
+            heights = [py for port, px, py in COMBS[sub.name] if port in side[1]]
+            x, y = snap(right + y1), snap(floor - x0)
+            right = x - y0 + 10.0
+            center = x - sum(heights) / len(heights)
+            instances.append(Instance(sub, nets, x, y, turned=True))
+            cell.add(gdstk.Reference(sub, (x, y), rotation=math.pi / 2))
+            continue
         instances.append(Instance(sub, nets, snap(x), snap(floor - y0)))
         cell.add(gdstk.Reference(sub, (snap(x), snap(floor - y0))))
-    return instances
+    return instances, center
 
 
 class Tie:
@@ -707,11 +723,12 @@ def decode(library, gates):
 
 def mdac(devices):
     switches = [
-        ("vinp", "bsp", "ps", 2, 1), ("vinp", "bfp", "ps", 2, 1), ("tn", "voutp", "pse", 8, 4),
-        ("bfp", "voutp", "pa", 2, 1), ("bsp", "vrefp", "up", 2, 1), ("bsp", "vrefn", "dn", 2, 1),
+        ("vinp", "bsp", "ps", 2, 1), ("vinp", "bfp", "ps", 2, 1), ("bfp", "voutp", "pa", 2, 1),
+        ("bsp", "vrefp", "up", 2, 1), ("bsp", "vrefn", "dn", 2, 1),
         ("bsp", "bsn", "mid", 2, 1),
-        ("bsn", "vrefp", "dn", 2, 1), ("bsn", "vrefn", "up", 2, 1), ("bfn", "voutn", "pa", 2, 1),
-        ("tp", "voutn", "pse", 8, 4), ("vinn", "bfn", "ps", 2, 1), ("vinn", "bsn", "ps", 2, 1),
+        ("bsn", "vrefp", "dn", 2, 1), ("bsn", "vrefn", "up", 2, 1),
+        ("bfn", "voutn", "pa", 2, 1), ("vinn", "bfn", "ps", 2, 1), ("vinn", "bsn", "ps", 2, 1),
+        ("tn", "voutp", "pse", 8, 4), ("tp", "voutn", "pse", 8, 4),
     ]
     # transmission gates: the n device in the n row and the p device, twice as wide, above it
     nmos = [Mos(devices, "nmos", wn, 0.13, ng, a, b, enable) for a, b, enable, wn, ng in switches]
@@ -723,8 +740,8 @@ def mdac(devices):
 
     # Cs and Cf of each side as four 50 fF units each, in common centroid between dummies
     order = "dabbaabbad"
-    caps = [CapArray(devices, 5.775, order, "tn", "bsp", "bfp"),
-            CapArray(devices, 5.775, order, "tp", "bsn", "bfn")]
+    caps = [CapArray(devices, 5.775, order, "tn", "bsp", "bfp", "right"),
+            CapArray(devices, 5.775, order, "tp", "bsn", "bfn", "left")]
 
     # comparators on the left, the OTA on the right, both above the switches
     latch, amplifier = comparator(devices), ota(devices)
@@ -748,7 +765,7 @@ def mdac(devices):
         (gates, {net: net for net, *_ in COMBS["decode"]}, "left"),
         (amplifier, dict(supplies, inp="tp", inn="tn", outp="voutp", outn="voutn", vbn="vbn", vbnc="vbnc",
                          vbp="vbp", vbpc="vbpc", vcmref="vcmref", vcm="vcm", phr="ps", phrb="psb", pht="pa",
-                         phtb="pab", preset="preset", presetb="presetb"), "right"),
+                         phtb="pab", preset="preset", presetb="presetb"), ("turned", ("inp", "inn"))),
     ]
 
     nets = ["vssa", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm", "preset", "presetb", "dh", "dhn", "dl", "dln",
