@@ -173,6 +173,20 @@ class Mos:
         return self.finger + GATE_GAP + PAD
 
 
+class Gap:
+    """Empty room in a row."""
+
+    def __init__(self, width):
+        self.width = width
+        self.pins = []
+
+    def place(self, cell, x, base, flip):
+        pass
+
+    def reach(self):
+        return 0
+
+
 class Pair(Mos):
     """A differential pair as one device with shared source strips and fingers in the order
     ABBA ABBA ABBA, so both halves share one centroid. Strips 0, 4, 8 and 12 are the first
@@ -461,7 +475,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
     scratch = gdstk.Cell("scratch")
     rail_y = -(RAIL_GAP + RAIL / 2)
 
-    instances, center = place_above(cell, above, -margin - 10.0, width + 1.0, p_base + RAIL_GAP + RAIL + 2.0)
+    instances = place_above(cell, above, -margin - 10.0, width + 4.0, p_base + RAIL_GAP + RAIL + 2.0)
 
     # The p row, then the capacitor row, slide until no vertical meets another.
     def p_fits(offset):
@@ -472,7 +486,10 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
     width = snap(max(width, shift + p_width))
 
     # Each capacitor in turn takes the first place right of the last that clears.
-    x = (width if center is None else 2 * center) / 2 - sum(cap.width + CAP_GAP for cap in caps) / 2
+    # The row is centred on the n row's and sub-cells' pins of the top plate nets.
+    tops = [x for part in nmos + instances for net, x, *_ in part.pins if net in {cap.top for cap in caps}]
+    center = (min(tops) + max(tops)) / 2 if tops else width / 2
+    x = center - sum(cap.width + CAP_GAP for cap in caps) / 2
     for k, cap in enumerate(caps):
         def cap_fits(offset):
             cap.place(scratch, offset + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
@@ -510,19 +527,19 @@ COMB_PITCH = 1.0
 
 class Instance:
     """A sub-cell placed with its origin at (x, y), its M3 pads as pins on the nets given.
-    A turned one is rotated a quarter turn anticlockwise."""
+    A turned one is mirrored about the diagonal, so that its comb faces down."""
 
     def __init__(self, cell, nets, x, y, turned=False):
-        self.pins = [(nets[port], x - py, y + px, METAL3) if turned else (nets[port], x + px, y + py, METAL3)
+        self.pins = [(nets[port], x + py, y + px, METAL3) if turned else (nets[port], x + px, y + py, METAL3)
                      for port, px, py in COMBS[cell.name]]
 
 
 def place_above(cell, above, left, right, floor):
     """Sub-cells on the floor given, right to left from left and left to right from right.
     A "turned" one goes on the right with its comb facing down, so that its pads sit right
-    above the channel's end, and the middle of the pads of the nets given is returned."""
+    above the channel's end. Its lowest pad comes first, as its wider part overhangs the
+    rows well above the floor."""
     instances = []
-    center = None
     for sub, nets, side in above:
         (x0, y0), (x1, y1) = sub.bounding_box()
         if side == "left":
@@ -532,16 +549,15 @@ def place_above(cell, above, left, right, floor):
             x = right - x0
             right = x + x1 + 10.0
         else:
-            heights = [py for port, px, py in COMBS[sub.name] if port in side[1]]
-            x, y = snap(right + y1), snap(floor - x0)
-            right = x - y0 + 10.0
-            center = x - sum(heights) / len(heights)
+            lowest = min(py for port, px, py in COMBS[sub.name])
+            x, y = snap(right - lowest), snap(floor - x0)
+            right = x + y1 + 10.0
             instances.append(Instance(sub, nets, x, y, turned=True))
-            cell.add(gdstk.Reference(sub, (x, y), rotation=math.pi / 2))
+            cell.add(gdstk.Reference(sub, (x, y), rotation=math.pi / 2, x_reflection=True))
             continue
         instances.append(Instance(sub, nets, snap(x), snap(floor - y0)))
         cell.add(gdstk.Reference(sub, (snap(x), snap(floor - y0))))
-    return instances, center
+    return instances
 
 
 class Tie:
@@ -728,20 +744,21 @@ def mdac(devices):
         ("bsp", "bsn", "mid", 2, 1),
         ("bsn", "vrefp", "dn", 2, 1), ("bsn", "vrefn", "up", 2, 1),
         ("bfn", "voutn", "pa", 2, 1), ("vinn", "bfn", "ps", 2, 1), ("vinn", "bsn", "ps", 2, 1),
-        ("tn", "voutp", "pse", 8, 4), ("tp", "voutn", "pse", 8, 4),
+        ("tp", "voutn", "pse", 8, 4), ("tn", "voutp", "pse", 8, 4),
     ]
     # transmission gates: the n device in the n row and the p device, twice as wide, above it
     nmos = [Mos(devices, "nmos", wn, 0.13, ng, a, b, enable) for a, b, enable, wn, ng in switches]
     pmos = [Mos(devices, "pmos", 2 * wn, 0.13, ng, a, b, enable + "b") for a, b, enable, wn, ng in switches]
 
     # power-down clamps on the bottom plates, at both ends of the n row
+    # The gap keeps the clamps' gate line off the tn vertical.
     clamps = [Mos(devices, "nmos", 0.15, 0.13, 1, "vssa", plate, "pdl") for plate in ("bsp", "bfp", "bfn", "bsn")]
-    nmos = clamps[:2] + nmos + clamps[2:]
+    nmos = clamps[:2] + nmos + [Gap(2.4)] + clamps[2:]
 
     # Cs and Cf of each side as four 50 fF units each, in common centroid between dummies
     order = "dabbaabbad"
-    caps = [CapArray(devices, 5.775, order, "tn", "bsp", "bfp", "right"),
-            CapArray(devices, 5.775, order, "tp", "bsn", "bfn", "left")]
+    caps = [CapArray(devices, 5.775, order, "tp", "bsn", "bfn", "right"),
+            CapArray(devices, 5.775, order, "tn", "bsp", "bfp", "left")]
 
     # comparators on the left, the OTA on the right, both above the switches
     latch, amplifier = comparator(devices), ota(devices)
@@ -765,13 +782,15 @@ def mdac(devices):
         (gates, {net: net for net, *_ in COMBS["decode"]}, "left"),
         (amplifier, dict(supplies, inp="tp", inn="tn", outp="voutp", outn="voutn", vbn="vbn", vbnc="vbnc",
                          vbp="vbp", vbpc="vbpc", vcmref="vcmref", vcm="vcm", phr="ps", phrb="psb", pht="pa",
-                         phtb="pab", preset="preset", presetb="presetb"), ("turned", ("inp", "inn"))),
+                         phtb="pab", preset="preset", presetb="presetb"), "turned"),
     ]
 
-    nets = ["vssa", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "vcm", "preset", "presetb", "dh", "dhn", "dl", "dln",
+    # The summing nodes' tracks have quiet bias nets beyond their empty neighbours, the
+    # same on both sides, and the outputs further up.
+    nets = ["vssa", "preset", "presetb", "dh", "dhn", "dl", "dln",
             "ps", "pse", "pa", "up", "dn", "mid", "vinp", "vinn", "vrefp", "vrefn", "bsp", "bsn", "bfp", "bfn",
-            None, "tn", None, "vdda", None, "tp", None, "voutp", None, "voutn", None,
-            "psb", "pseb", "pab", "upb", "dnb", "midb", "pdn", "pdl"]
+            "vcm", "vbn", "vbnc", None, "tn", None, "vdda", None, "tp", None, "vbp", "vbpc", "vcmref",
+            None, "voutp", None, "voutn", None, "psb", "pseb", "pab", "upb", "dnb", "midb", "pdn", "pdl"]
     ports = ["vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "ps", "psb", "pse", "pseb", "pa", "pab",
              "preset", "presetb", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "dl", "dh"]
     return rows_and_channel("mdac", nmos, pmos, nets, ports, caps, above)
