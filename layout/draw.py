@@ -746,21 +746,23 @@ def mdac(devices):
         ("bfn", "voutn", "pa", 2, 1), ("vinn", "bfn", "ps", 2, 1), ("vinn", "bsn", "ps", 2, 1),
         ("tp", "voutn", "pse", 8, 4), ("tn", "voutp", "pse", 8, 4),
     ]
-    # transmission gates: the n device in the n row and the p device, twice as wide, above it
+    # Transmission gates, the n device in the n row and the p device, twice as wide, above
+    # it. The top-plate switches go last, at the end next to the OTA's inputs.
     nmos = [Mos(devices, "nmos", wn, 0.13, ng, a, b, enable) for a, b, enable, wn, ng in switches]
     pmos = [Mos(devices, "pmos", 2 * wn, 0.13, ng, a, b, enable + "b") for a, b, enable, wn, ng in switches]
 
-    # power-down clamps on the bottom plates, at both ends of the n row
-    # The gap keeps the clamps' gate line off the tn vertical.
+    # Power-down clamps on the bottom plates go at both ends of the n row. The gap keeps
+    # their gate line off the tn vertical.
     clamps = [Mos(devices, "nmos", 0.15, 0.13, 1, "vssa", plate, "pdl") for plate in ("bsp", "bfp", "bfn", "bsn")]
     nmos = clamps[:2] + nmos + [Gap(2.4)] + clamps[2:]
 
-    # Cs and Cf of each side as four 50 fF units each, in common centroid between dummies
+    # Cs and Cf of each side as four 50 fF units each, in common centroid between dummies.
+    # Each top plate goes down at the array's inner end, under the OTA's inputs.
     order = "dabbaabbad"
     caps = [CapArray(devices, 5.775, order, "tp", "bsn", "bfn", "right"),
             CapArray(devices, 5.775, order, "tn", "bsp", "bfp", "left")]
 
-    # comparators on the left, the OTA on the right, both above the switches
+    # comparators and decode on the left, the OTA turned at the right end, all above the switches
     latch, amplifier = comparator(devices), ota(devices)
     gates = decode(devices.library, [
         ("sg13g2_nand2_1", dict(Y="upb", A="pa", B="dh")),
