@@ -91,6 +91,7 @@ let tail_margin = 10
 * tt_1v20_27 with the inputs at vcm, and the transient fallback railed both outputs
 option reltol=1e-3
 let off_point = 0
+let unread = 0
 
 * switches are left out: they work in triode
 foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
@@ -115,7 +116,11 @@ foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
     let idd_max = idd_now
   end
   foreach device xmip xmin xmcp xmcn xmtf xmtc xmncp xmncn xmnsp xmnsn
+    let margin = 1000
     let margin = abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - @n.xdut.{$device}.nsg13_lv_nmos[vdss]
+    if margin > 100
+      let unread = unread + 1
+    end
     if margin < margin_min
       let margin_min = margin
       set worst = "$device at $x"
@@ -130,7 +135,11 @@ foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
     let tail_margin = tail_margin_now
   end
   foreach device xmpsp xmpsn xmpcp xmpcn
+    let margin = 1000
     let margin = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - @n.xdut.{$device}.nsg13_lv_pmos[vdss]
+    if margin > 100
+      let unread = unread + 1
+    end
     if margin < margin_min
       let margin_min = margin
       set worst = "$device at $x"
@@ -150,8 +159,10 @@ let gain_min_db = gain_min
 let margin_min_mv = margin_min * 1000
 let swing_max_mv = swing_max * 1000
 
-* a sweep that never reached the full swing, or missed a point's swing, proves nothing
-if swing_max_mv < 149 or off_point > 0
+* A sweep that never reached the full swing, or missed a point's swing, proves nothing, and
+* neither does a device whose operating point could not be read (an extracted cell renames
+* its devices, and a failed let keeps the sentinel)
+if swing_max_mv < 149 or off_point > 0 or unread > 0
   let gain_min_db = -999
   let margin_min_mv = -999
 end
