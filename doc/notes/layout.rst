@@ -40,3 +40,19 @@ tn couples 2.83 fF to bfp and 2.62 fF to bsp. The 0.21 fF difference is about 0.
 200 fF, the whole budget for the Cs/Cf ratio. The n side is balanced (2.83 and 2.82 fF).
 The arrays must be routed the same on both plates before the stage is simulated extracted
 in the converter.
+
+The extracted OTA in the whole converter
+----------------------------------------
+
+With the OTA's extracted netlist in ``signoff/polstep.toml``, the CI run of 2026-12-23
+(16:00, clean clone) failed the operating point of the staircase and powerdown decks at
+every corner (gmin and source stepping and the transient operating point all failed). A
+plain ``op`` of the same tt_1v20_27 deck converged in under a minute with the OTA's
+schematic in its place and the comparator still extracted, so the extracted OTA is the
+cause. We have not found which node it is. The same run showed two benches that cannot
+read an extracted OTA at all: ``loop`` takes the CM loop gain from the gm of the tail
+device xmtc and holds the CMFB gate by its schematic name, and ``headroom`` reads vds and
+vdsat of each device by name. Extraction renames devices and unlabelled nets, so both
+need labelled nets and a measurement without device names before the OTA can be simulated
+extracted. Until then the OTA is drawn and checked in ``signoff/mdac.toml`` only, and the
+headroom bench now prints a failing figure when a device cannot be read.
