@@ -8,6 +8,9 @@ logic_cells: synthesised correction logic in power-down, wake-up and a static co
 * ("timestep too small"). It adds about 1.5 nA to idd_pd at that corner and 0.2 % at
 * ff_1v26_85.
 .option rshunt=1e12
+* With the switched datapath rail the step stopped on a clock edge at tt_1v20_27 and
+* ff_1v26_m40 (timestep too small at clk). Tighter charge and current tolerances carry it.
+.option abstol=1e-13 chgtol=1e-16
 
 vdd vddd 0 {vdd}
 vss vssd 0 0

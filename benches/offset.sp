@@ -12,6 +12,9 @@ offset: input-referred offset of the SHA and MDAC1 with the input at zero
 
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.5
+* board decoupling at the supply pin: without it the step stopped on a phase edge at
+* ff_1v26_m40 (timestep too small, trouble with node vdd)
+cdd vdd 0 1n
 vrp vrefp_s 0 0.75
 vrn vrefn_s 0 0.45
 vcm vcm_s 0 0.6

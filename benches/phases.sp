@@ -1,6 +1,7 @@
 phases: clock generator with the switch and comparator load of the whole ADC
 .include ../spice/tgate.sp
 .include ../spice/comparator.sp
+.include ../spice/flash_comparator.sp
 .include ../spice/clkgen.sp
 
 * clock generator supply, measured alone; the loads have their own
@@ -86,26 +87,26 @@ xl1esha mid mid p1e p1eb vload 0 tgate wn=2u wp=4u
 xl1e2 mid mid p1e p1eb vload 0 tgate wn=2u wp=4u
 xl1e4 mid mid p1e p1eb vload 0 tgate wn=2u wp=4u
 xl1e6 mid mid p1e p1eb vload 0 tgate wn=2u wp=4u
-xc2h inp inn vrefp vrefn p1eb c2h c2hn vload 0 comparator na=4 nb=1 wr=0.89u
-xc2l inp inn vrefn vrefp p1eb c2l c2ln vload 0 comparator na=4 nb=1 wr=0.89u
-xc4h inp inn vrefp vrefn p1eb c4h c4hn vload 0 comparator na=4 nb=1 wr=0.89u
-xc4l inp inn vrefn vrefp p1eb c4l c4ln vload 0 comparator na=4 nb=1 wr=0.89u
-xc6h inp inn vrefp vrefn p1eb c6h c6hn vload 0 comparator na=4 nb=1 wr=0.89u
-xc6l inp inn vrefn vrefp p1eb c6l c6ln vload 0 comparator na=4 nb=1 wr=0.89u
+xc2h inp inn vrefp vrefn p1eb c2h c2hn vload 0 comparator
+xc2l inp inn vrefn vrefp p1eb c2l c2ln vload 0 comparator
+xc4h inp inn vrefp vrefn p1eb c4h c4hn vload 0 comparator
+xc4l inp inn vrefn vrefp p1eb c4l c4ln vload 0 comparator
+xc6h inp inn vrefp vrefn p1eb c6h c6hn vload 0 comparator
+xc6l inp inn vrefn vrefp p1eb c6l c6ln vload 0 comparator
 
 * p2e: top plates of the odd MDACs; their comparators and the flash latch on p2eb
 xl2e1 mid mid p2e p2eb vload 0 tgate wn=2u wp=4u
 xl2e3 mid mid p2e p2eb vload 0 tgate wn=2u wp=4u
 xl2e5 mid mid p2e p2eb vload 0 tgate wn=2u wp=4u
-xc1h inp inn vrefp vrefn p2eb c1h c1hn vload 0 comparator na=4 nb=1 wr=0.89u
-xc1l inp inn vrefn vrefp p2eb c1l c1ln vload 0 comparator na=4 nb=1 wr=0.89u
-xc3h inp inn vrefp vrefn p2eb c3h c3hn vload 0 comparator na=4 nb=1 wr=0.89u
-xc3l inp inn vrefn vrefp p2eb c3l c3ln vload 0 comparator na=4 nb=1 wr=0.89u
-xc5h inp inn vrefp vrefn p2eb c5h c5hn vload 0 comparator na=4 nb=1 wr=0.89u
-xc5l inp inn vrefn vrefp p2eb c5l c5ln vload 0 comparator na=4 nb=1 wr=0.89u
-xf0 inp inn vrefn vrefp p2eb f0 f0n vload 0 comparator na=2 nb=1 wr=0.97u
-xf1 inp inn vrefp vrefp p2eb f1 f1n vload 0 comparator na=2 nb=1
-xf2 inp inn vrefp vrefn p2eb f2 f2n vload 0 comparator na=2 nb=1 wr=0.97u
+xc1h inp inn vrefp vrefn p2eb c1h c1hn vload 0 comparator
+xc1l inp inn vrefn vrefp p2eb c1l c1ln vload 0 comparator
+xc3h inp inn vrefp vrefn p2eb c3h c3hn vload 0 comparator
+xc3l inp inn vrefn vrefp p2eb c3l c3ln vload 0 comparator
+xc5h inp inn vrefp vrefn p2eb c5h c5hn vload 0 comparator
+xc5l inp inn vrefn vrefp p2eb c5l c5ln vload 0 comparator
+xf0 inp inn vrefn vrefp p2eb f0 f0n vload 0 flash_comparator
+xf1 inp inn vrefp vrefp p2eb f1 f1n vload 0 flash_comparator
+xf2 inp inn vrefp vrefn p2eb f2 f2n vload 0 flash_comparator
 
 .control
 set num_threads=1

@@ -16,6 +16,9 @@ stage: first MDAC residue after a full-scale step, against the same step with th
 
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.5
+* board decoupling at the supply pin: without it the step stopped on a phase edge at
+* ff_1v26_m40 (timestep too small, trouble with node vdd)
+cdd vdd 0 1n
 
 * references: 50 ohm driver with the board's 1 nF decoupling
 vrp vrefp_s 0 0.75

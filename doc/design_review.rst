@@ -112,21 +112,21 @@ Cases from the second review
    * - 1
      - Standard-cell leakage alone could pass the 2 µA power-down limit at ff_1v26_85,
        from about 50 flip-flops at a 0.16 V threshold.
-     - The logic is synthesised to the kit's cells and simulated as their SPICE netlists,
-       so its leakage counts on transistors.
-     - The case holds. ``logic_cells`` gives 1.46 µA for the logic alone at ff_1v26_85
-       (55 nA at tt_1v20_27), and ``powerdown`` 2.51 µA for the macro there, so
-       powerdown_current is listed in signoff/pending. The header and clamps are not
-       built yet.
+     - The case held (1.46 µA for the logic alone). The sums and the code register, 43 of
+       the 50 flip-flops, now sit on a switched rail (vdds) behind an 8 µm pMOS header
+       that pd opens, with the code pins clamped low and preset forced high on the
+       always-on rail. The synchroniser, preset and ready counter stay on vddd, so the
+       wake count is unchanged.
+     - ``powerdown`` in CI (row powerdown_current); ``logic_cells`` prints the logic's
+       own power-down current.
    * - 2
      - The OTA offsets of the SHA and MDAC1 are not cancelled, because the top plates are
        sampled to vcmi, and shift every code.
-     - Not fixed yet. Cancelling it means sampling the top plates at each OTA's own
-       virtual ground, which changes the SHA, the MDAC and the OTA's input common mode.
-     - The case holds. ``offset`` prints the input-referred offset of SHA plus MDAC1
-       with a zero input. Over 30 mismatch samples at tt_1v20_27 it is about 1.3 LSB at 1
-       sigma, against the project row offset (±1 LSB at 3 sigma), which is listed in
-       signoff/pending.
+     - The case held (about 1.3 LSB at 1 sigma). Each OTA now samples in unity feedback,
+       with its top plates switched onto its own outputs, so the capacitors store its
+       offset and the next phase cancels it. vcmi is retired and the OTA inputs sit at
+       vcm.
+     - ``offset`` in CI, 30 mismatch samples (row offset, ±1 LSB at 3 sigma).
    * - 3
      - One pd phase in the wake bench can hide the shortest settling time.
      - ``staircase`` releases pd 2 ns before a rising clk edge, so the first sample that
@@ -134,6 +134,94 @@ Cases from the second review
        is counted from the rising edge before the release, which is the latest release
        that leads to the same ``ready``.
      - ``staircase`` in CI (row wake); ``make wake`` with ``pd_lead`` at +1 ns and −1 ns.
+
+Findings of the first circuit's review
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - The whole-ADC power-down operating point was NaN at both −40 °C corners, with top
+       plates, summing nodes, bottom plates and comparator nodes held only by off switches
+       and every comparator left in evaluate with equal inputs.
+     - In power-down the clock generator holds both early phases high, so the top plates
+       sit on the preset OTA outputs and every comparator is in reset. Pull-downs driven
+       from the phases hold the SHA and MDAC bottom plates, preset is forced high by pd,
+       and the switched logic rail is pulled low. The cause and the op results are in
+       doc/notes/whole_adc_operating_point.rst.
+     - A plain ``op`` of the staircase deck at ss_1v14_m40 and ff_1v26_m40, with
+       standard-cell logic and with d_cosim; ``staircase`` and ``powerdown`` at every
+       corner in CI, both starting from power-down. ``stage`` and ``offset`` also start
+       from power-down.
+   * - C2
+     - high
+     - The staircase took 30 minutes at tt and over 60 at ss_1v14_85.
+     - ``.option klu`` in the whole-ADC decks and a short powerdown deck. ``set
+       xtrtol=7`` made the staircase stop on clock edges with the defined power-down
+       state (recorded in the operating-point notes), so trtol stays at 1. The staircase
+       takes 21 to 27 minutes a corner, so the 12-minute target is still missed.
+     - README, "Run times".
+   * - C3
+     - high
+     - Each flash threshold was 34 mV off at 3 sigma.
+     - The flash has its own cell, flash_comparator, with 16 times the input and
+       reference area and a larger latch (doc/notes/comparator_reference_width.rst).
+     - ``comparator`` in CI, 30 samples (row flash_threshold, 10 mV).
+   * - C4
+     - high
+     - Power-down current was 2.51 µA at ff_1v26_85.
+     - The logic's datapath on a switched rail (second review, case 1).
+     - ``powerdown`` in CI (row powerdown_current).
+   * - C5
+     - high
+     - bias_startup timed only the unit currents, while vcmref took 1.5 µs.
+     - ``start_us`` is the last of vbn, vbp, vbnc, vbpc and vcmref to settle. The vcmref
+       slew injector, which let go 145 mV high, is gone, the preset switches are wider,
+       and vcmi is retired (doc/notes/bias.rst).
+     - ``startup`` in CI (rows bias_startup and bias_vcmref_startup); ``staircase``
+       (row wake_common_mode, still open).
+   * - C6
+     - high
+     - The settling reference was a twin that shared every static fault, and the SHA's
+       own hold was never seen.
+     - The twin holds the SHA's hold and MDAC1's amplify phase long, and the held residue
+       is compared with its ideal, 2 vin − d Vref.
+     - ``stage`` in CI (rows settling and stage_residue, 1 LSB).
+   * - C7
+     - medium
+     - The standard-cell race at e1 was judged by no row, the CM was read at fixed times,
+       and the ±1 ns wake runs were not made.
+     - Rows on ``logic_cells`` for ready at 8 periods, preset at 2 and the static code;
+       the staircase reads each OTA's CM at times derived from e1; the ±1 ns runs were
+       made (README).
+     - ``logic_cells`` and ``staircase`` in CI; ``make wake PD_LEAD=1n`` and
+       ``PD_LEAD=-1n`` at ss_1v14_m40 and ff_1v26_85.
+   * - C8
+     - medium
+     - The loop deck printed −999 for three different cases.
+     - The deck names the case. At ff_1v26_85 it was a loop gain under 10 at 100 Hz,
+       caused by the 1e8 H holds resonating with the summing node; the holds are 1e10 H
+       and the low-gain check reads 10 kHz.
+     - ``loop`` in CI (rows cm_loop_phase_margin, loop_phase_margin, loop_output_cm).
+   * - C9
+     - medium
+     - Some printed figures had no row.
+     - Rows loop_hold_current, loop_step_overshoot, bias_powerdown_current,
+       bias_vcmref_startup and bias_current.
+     - ``loop`` and ``startup`` in CI.
+   * - C10
+     - medium
+     - A pending key with a trailing * also covered the met row codes_typical.
+     - Every pending key names exactly one row.
+     - signoff/pending.
 
 Departures from the plan
 ------------------------
@@ -152,3 +240,10 @@ Departures from the plan
   cannot hold at mid-rail at ss_1v14_m40 with 1.14 V and the sg13_lv thresholds. The gates
   are sized for resistance instead (17 kΩ for 2u/4u at 0.6 V there), and the stage and
   loop benches carry that resistance.
+* The plan sampled the top plates to vcmi, a buffered 0.65 V. Each SHA and MDAC OTA now
+  samples in unity feedback, which cancels its offset, so the OTA inputs sit at vcm
+  (0.6 V) and vcmi with its 5 pF decoupling is gone. The NMOS tail keeps 94 mV above its
+  vdsat at ss_1v14_m40 (``headroom``). The top-plate switches are 8u/16u because they sit
+  inside that unity-feedback loop.
+* The flash comparators are a cell of their own, larger than the MDAC's, for the 10 mV
+  threshold row.
