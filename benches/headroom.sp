@@ -64,6 +64,39 @@ rsn avn avg 10meg
 vlev avg cmt 0.25
 lcm cmt xdut.cmfb 1e8
 
+* Replicas of the amplifying devices
+* Each copies its OTA device's four terminal voltages through VCVSs and is read in its
+* place, because an extracted OTA renames its devices but keeps the labelled nets. The
+* replicas load nothing, so the same deck reads the schematic and the extracted cell.
+.subckt nreplica d g s b w=1u l=1u ng=1
+ed rd 0 d 0 1
+eg rg 0 g 0 1
+es rs 0 s 0 1
+eb rb 0 b 0 1
+xm rd rg rs rb sg13_lv_nmos w={w} l={l} ng={ng}
+.ends nreplica
+.subckt preplica d g s b w=1u l=1u ng=1
+ed rd 0 d 0 1
+eg rg 0 g 0 1
+es rs 0 s 0 1
+eb rb 0 b 0 1
+xm rd rg rs rb sg13_lv_pmos w={w} l={l} ng={ng}
+.ends preplica
+xmip xdut.dn inp xdut.tail 0 nreplica w=30u l=0.5u ng=6
+xmin xdut.dp inn xdut.tail 0 nreplica w=30u l=0.5u ng=6
+xmcp xdut.fn vdd_ota xdut.dn 0 nreplica w=1u l=0.5u
+xmcn xdut.fp vdd_ota xdut.dp 0 nreplica w=1u l=0.5u
+xmtf xdut.tail vcmref 0 0 nreplica w=4u l=1u ng=2
+xmtc xdut.tail xdut.cmfb 0 0 nreplica w=4u l=1u ng=2
+xmncp outp vbnc xdut.sp 0 nreplica w=10u l=2u ng=2
+xmncn outn vbnc xdut.sn 0 nreplica w=10u l=2u ng=2
+xmnsp xdut.sp vbn 0 0 nreplica w=2u l=2u
+xmnsn xdut.sn vbn 0 0 nreplica w=2u l=2u
+xmpsp xdut.fp vbp vdd_ota vdd_ota preplica w=160u l=1u ng=40
+xmpsn xdut.fn vbp vdd_ota vdd_ota preplica w=160u l=1u ng=40
+xmpcp outp vbpc xdut.fp vdd_ota preplica w=16u l=0.25u ng=4
+xmpcn outn vbpc xdut.fn vdd_ota preplica w=16u l=0.25u ng=4
+
 * 100 Hz drive straight onto the inputs, open at DC
 vacp acp 0 dc 0 ac 0.5
 vacn acn 0 dc 0 ac -0.5
@@ -92,6 +125,7 @@ let tail_margin = 10
 option reltol=1e-3
 let off_point = 0
 let unread = 0
+let balance_max = 0
 
 * switches are left out: they work in triode
 foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
@@ -117,7 +151,7 @@ foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
   end
   foreach device xmip xmin xmcp xmcn xmtf xmtc xmncp xmncn xmnsp xmnsn
     let margin = 1000
-    let margin = abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - @n.xdut.{$device}.nsg13_lv_nmos[vdss]
+    let margin = abs(@n.{$device}.xm.nsg13_lv_nmos[vds]) - @n.{$device}.xm.nsg13_lv_nmos[vdss]
     if margin > 100
       let unread = unread + 1
     end
@@ -126,8 +160,8 @@ foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
       set worst = "$device at $x"
     end
   end
-  let tail_vds_now = @n.xdut.xmtf.nsg13_lv_nmos[vds]
-  let tail_margin_now = tail_vds_now - @n.xdut.xmtf.nsg13_lv_nmos[vdss]
+  let tail_vds_now = @n.xmtf.xm.nsg13_lv_nmos[vds]
+  let tail_margin_now = tail_vds_now - @n.xmtf.xm.nsg13_lv_nmos[vdss]
   if tail_vds_now < tail_vds
     let tail_vds = tail_vds_now
   end
@@ -136,7 +170,7 @@ foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
   end
   foreach device xmpsp xmpsn xmpcp xmpcn
     let margin = 1000
-    let margin = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - @n.xdut.{$device}.nsg13_lv_pmos[vdss]
+    let margin = abs(@n.{$device}.xm.nsg13_lv_pmos[vds]) - @n.{$device}.xm.nsg13_lv_pmos[vdss]
     if margin > 100
       let unread = unread + 1
     end
@@ -144,6 +178,45 @@ foreach x -0.15 -0.1 -0.05 0 0.05 0.1 0.15
       let margin_min = margin
       set worst = "$device at $x"
     end
+  end
+
+  * The replicas must balance at every node they share, within 1 %. A probe on a node
+  * that is not the OTA's own (a name lost in extraction) breaks this
+  let current_mip = abs(@n.xmip.xm.nsg13_lv_nmos[ids])
+  let current_min = abs(@n.xmin.xm.nsg13_lv_nmos[ids])
+  let current_mcp = abs(@n.xmcp.xm.nsg13_lv_nmos[ids])
+  let current_mcn = abs(@n.xmcn.xm.nsg13_lv_nmos[ids])
+  let current_mtf = abs(@n.xmtf.xm.nsg13_lv_nmos[ids])
+  let current_mtc = abs(@n.xmtc.xm.nsg13_lv_nmos[ids])
+  let current_ncp = abs(@n.xmncp.xm.nsg13_lv_nmos[ids])
+  let current_ncn = abs(@n.xmncn.xm.nsg13_lv_nmos[ids])
+  let current_nsp = abs(@n.xmnsp.xm.nsg13_lv_nmos[ids])
+  let current_nsn = abs(@n.xmnsn.xm.nsg13_lv_nmos[ids])
+  let current_psp = abs(@n.xmpsp.xm.nsg13_lv_pmos[ids])
+  let current_psn = abs(@n.xmpsn.xm.nsg13_lv_pmos[ids])
+  let current_pcp = abs(@n.xmpcp.xm.nsg13_lv_pmos[ids])
+  let current_pcn = abs(@n.xmpcn.xm.nsg13_lv_pmos[ids])
+  let error_tail = abs(current_mtf + current_mtc - current_mip - current_min) / (current_mtf + current_mtc)
+  let error_fp = abs(current_psp - current_mcn - current_pcp) / current_psp
+  let error_fn = abs(current_psn - current_mcp - current_pcn) / current_psn
+  let error_sp = abs(current_nsp - current_ncp) / current_nsp
+  let error_sn = abs(current_nsn - current_ncn) / current_nsn
+  let balance = 1
+  let balance = error_tail
+  if error_fp > balance
+    let balance = error_fp
+  end
+  if error_fn > balance
+    let balance = error_fn
+  end
+  if error_sp > balance
+    let balance = error_sp
+  end
+  if error_sn > balance
+    let balance = error_sn
+  end
+  if balance > balance_max
+    let balance_max = balance
   end
   ac lin 1 100 100
   let gain = db(mag((v(outp) - v(outn)) / (v(inp) - v(inn))))
@@ -160,13 +233,15 @@ let margin_min_mv = margin_min * 1000
 let swing_max_mv = swing_max * 1000
 
 * A sweep that never reached the full swing, or missed a point's swing, proves nothing, and
-* neither does a device whose operating point could not be read (an extracted cell renames
-* its devices, and a failed let keeps the sentinel)
-if swing_max_mv < 149 or off_point > 0 or unread > 0
+* neither does a replica whose operating point could not be read (a failed let keeps the
+* sentinel) or that does not balance
+if swing_max_mv < 149 or off_point > 0 or unread > 0 or balance_max > 0.01
   let gain_min_db = -999
   let margin_min_mv = -999
 end
 let ota_current_ua = idd_max * 1e6
+let replica_balance_pct = balance_max * 100
+echo "replica_balance_pct = $&replica_balance_pct"
 echo "gain_min_db = $&gain_min_db"
 echo "margin_min_mv = $&margin_min_mv"
 echo "swing_max_mv = $&swing_max_mv"

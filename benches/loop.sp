@@ -270,16 +270,21 @@ xhl14 xm6sl.xc2.xb hold
 
 * CM loop-gain injection, in parallel with the CMFB half of the tail: with that device's gm
 * from the operating point, T = -gm v(cmfb) / (1 + gm v(cmfb)). The CM loop closes inside the
-* OTA, so no break at its pins reaches it
-.subckt inject tail vssa
+* OTA, so no break at its pins reaches it. The gm comes from a replica of that device on the
+* OTA's labelled tail and cmfb nets, through VCVSs that load nothing, because an extracted
+* OTA renames its devices
+.subckt inject tail cmfb vssa
 icm tail vssa dc 0 ac 0
+ed rd 0 tail vssa 1
+eg rg 0 cmfb vssa 1
+xm rd rg 0 0 sg13_lv_nmos w=4u l=1u ng=2
 .ends inject
-xixsha xsha.xota.tail 0 inject
-xixm1 xm1.xota.tail 0 inject
-xixm6 xm6.xota.tail 0 inject
-xixshat xshat.xota.tail 0 inject
-xixm1s xm1s.xota.tail 0 inject
-xixm6s xm6s.xota.tail 0 inject
+xixsha xsha.xota.tail xsha.xota.cmfb 0 inject
+xixm1 xm1.xota.tail xm1.xota.cmfb 0 inject
+xixm6 xm6.xota.tail xm6.xota.cmfb 0 inject
+xixshat xshat.xota.tail xshat.xota.cmfb 0 inject
+xixm1s xm1s.xota.tail xm1s.xota.cmfb 0 inject
+xixm6s xm6s.xota.tail xm6s.xota.cmfb 0 inject
 
 .control
 set num_threads=1
@@ -423,7 +428,7 @@ foreach loop 1 2
       let t = (tv * ti - 1) / (tv + ti + 2)
     else
       setplot $cm_plot
-      let gm = @n.{$stage}.xota.xmtc.nsg13_lv_nmos[gm]
+      let gm = @n.xi{$stage}.xm.nsg13_lv_nmos[gm]
       let u = v({$stage}.xota.cmfb)
       let t = -gm * u / (1 + gm * u)
     end

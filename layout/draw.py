@@ -61,6 +61,10 @@ def square(cell, layer, x, y, size):
 
 def label(cell, layer, text, x, y, box):
     rect(cell, PIN[layer], *box)
+    text_label(cell, layer, text, x, y)
+
+
+def text_label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
@@ -359,7 +363,7 @@ def rail_with_taps(cell, name, x0, x1, base, flip):
     return (low, high)
 
 
-def channel(cell, nets, parts, y0, ports, comb):
+def channel(cell, nets, parts, y0, ports, comb, named=()):
     """Horizontal M2 tracks, one a net, and a vertical from each terminal:
     M3 from the devices, M4 from the capacitors, which lands on an M3 pad at its track."""
     tracks = track_places(nets, y0)
@@ -374,6 +378,8 @@ def channel(cell, nets, parts, y0, ports, comb):
             via_stack(cell, comb[net], y, METAL2, METAL3)
             square(cell, METAL3, comb[net], y, M2_PAD)
             label(cell, METAL2, net, comb[net], y, (comb[net] - PAD / 2, y - WIRE / 2, comb[net] + PAD / 2, y + WIRE / 2))
+        elif net in named:
+            text_label(cell, METAL2, net, min(xs), y)
         rect(cell, METAL2, min(xs) - PAD / 2, y - WIRE / 2, max(max(xs) + PAD / 2, min(xs) + 0.35), y + WIRE / 2)
     vias = []
     for net, x, low, high, layer, _ in verticals:
@@ -452,7 +458,7 @@ def slide_right(start, fits):
     raise SystemExit("no position clears the verticals")
 
 
-def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
+def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=(), named=()):
     """An n row on the vssa rail and a flipped p row under the vdda rail, with the routing
     channel between them, any capacitors in a row below the vssa rail and any sub-cells
     above the vdda rail, left or right of the rows."""
@@ -477,10 +483,14 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
 
     instances = place_above(cell, above, -margin - 10.0, width + 4.0, p_base + RAIL_GAP + RAIL + 2.0)
 
-    # The p row, then the capacitor row, slide until no vertical meets another.
+    # The p row, then the capacitor row, slide until no vertical meets another. The comb
+    # pads count as verticals too, since a p row that slides left can reach them.
+    tracks = track_places(nets, channel_low)
+    pads = [Tie(net, comb[net], tracks[net]) for net in ports if net not in RAILS]
+
     def p_fits(offset):
         row(scratch, pmos, offset, p_base, True)
-        return verticals_clear(nets, nmos + pmos + instances, channel_low)
+        return verticals_clear(nets, nmos + pmos + instances + pads, channel_low)
     shift = slide((width - p_width) / 2, p_fits)
     row(cell, pmos, shift, p_base, True)
     width = snap(max(width, shift + p_width))
@@ -493,7 +503,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
     for k, cap in enumerate(caps):
         def cap_fits(offset):
             cap.place(scratch, offset + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
-            return verticals_clear(nets, nmos + pmos + instances + caps[:k + 1], channel_low)
+            return verticals_clear(nets, nmos + pmos + instances + pads + caps[:k + 1], channel_low)
         x = slide_right(x, cap_fits)
         cap.place(cell, x + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
         x += cap.width + CAP_GAP
@@ -514,7 +524,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
         via_stack(cell, comb[net], (low + high) / 2, METAL1, METAL3, m1_pad=False)
         square(cell, METAL3, comb[net], (low + high) / 2, M2_PAD)
 
-    channel(cell, nets, nmos + pmos + instances + caps + ties, channel_low, ports, comb)
+    channel(cell, nets, nmos + pmos + instances + caps + ties, channel_low, ports, comb, named)
     tracks = track_places(nets, channel_low)
     COMBS[name] = [(net, comb[net], tracks[net]) for net in combed if net not in RAILS]
     COMBS[name] += [("vssa", comb["vssa"], sum(vss) / 2), ("vdda", comb["vdda"], sum(vdd) / 2)]
@@ -612,6 +622,7 @@ def ota(devices):
 
     # n row: the core, mirror-symmetric about the input pair, then the CMFB switches
     nmos = [
+        n(0.15, 10, 1, "vssa", "sp", "preset"),
         n(2, 2, 1, "vssa", "sp", "vbn"),
         n(10, 2, 2, "sp", "outp", "vbnc"),
         n(1, 0.5, 1, "dp", "fp", "vdda"),
@@ -621,6 +632,9 @@ def ota(devices):
         n(1, 0.5, 1, "dn", "fn", "vdda"),
         n(10, 2, 2, "sn", "outn", "vbnc"),
         n(2, 2, 1, "vssa", "sn", "vbn"),
+        n(0.15, 10, 1, "vssa", "sn", "preset"),
+        # power-down clamp on the tail
+        n(0.15, 10, 1, "vssa", "tail", "preset"),
         # refresh
         n(0.3, 0.13, 1, "rtp", "vcmref", "phr"),
         n(0.15, 0.13, 1, "rtp", "rtp", "phrb"),
@@ -677,7 +691,9 @@ def ota(devices):
     # comb order: the supplies part the inputs from each other and from the outputs
     ports = ["inp", "vssa", "inn", "vdda", "vbn", "outp", "vbnc", "vbp", "vbpc", "vcmref", "outn", "vcm",
              "phr", "phrb", "pht", "phtb", "preset", "presetb"]
-    return rows_and_channel("ota", nmos, pmos, nets, ports, caps)
+    # internal nets that the testbenches probe keep their names through extraction
+    named = ["tail", "dn", "dp", "fn", "fp", "sp", "sn", "cmfb"]
+    return rows_and_channel("ota", nmos, pmos, nets, ports, caps, named=named)
 
 
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
