@@ -101,8 +101,8 @@ xptbnp rbn presetb outn vdda sg13_lv_pmos w=2.4u l=0.13u
 * do sp and sn. With nothing but leakage on them the whole converter's power-down operating
 * point failed at ss_1v14_m40 with the extracted OTA. preset is the only pin that is high
 * in power-down, and it is high in the first two periods after release too, so the clamps
-* are long and weak: about 350 kohm, under 1 uA from the tail and 0.6 uA from sp while the
-* preset lasts, which the CMFB takes up
+* are long and weak: an estimated 350 kohm, under 1 uA from the tail and 0.6 uA from sp
+* while the preset lasts, which the CMFB takes up
 xpct tail preset vssa vssa sg13_lv_nmos w=0.15u l=10u
 xpcsp sp preset vssa vssa sg13_lv_nmos w=0.15u l=10u
 xpcsn sn preset vssa vssa sg13_lv_nmos w=0.15u l=10u

@@ -46,13 +46,48 @@ The extracted OTA in the whole converter
 
 With the OTA's extracted netlist in ``signoff/polstep.toml``, the CI run of 2026-12-23
 (16:00, clean clone) failed the operating point of the staircase and powerdown decks at
-every corner (gmin and source stepping and the transient operating point all failed). A
-plain ``op`` of the same tt_1v20_27 deck converged in under a minute with the OTA's
-schematic in its place and the comparator still extracted, so the extracted OTA is the
-cause. We have not found which node it is. The same run showed two benches that cannot
-read an extracted OTA at all: ``loop`` takes the CM loop gain from the gm of the tail
-device xmtc and holds the CMFB gate by its schematic name, and ``headroom`` reads vds and
-vdsat of each device by name. Extraction renames devices and unlabelled nets, so both
-need labelled nets and a measurement without device names before the OTA can be simulated
-extracted. Until then the OTA is drawn and checked in ``signoff/mdac.toml`` only, and the
-headroom bench now prints a failing figure when a device cannot be read.
+every corner, and the extracted stage in ``signoff/mdac.toml`` failed its own the same way.
+
+The extraction itself was sound. After parallel fingers are merged, the extracted OTA has
+the schematic's devices on the schematic's nets, and no net is held by capacitors alone.
+The fault was in the circuit. In power-down the bias holds vbp and vbpc at vdda and vbn,
+vbnc and vcmref at vssa, and preset ties the CMFB gate to vcmref. The tail, the input
+pair's drains and the folding nodes then form one group of nodes that only off devices
+touch (the pMOS sources and cascodes above, the two tail devices below), and sp and sn sit
+between two off nMOS each. Their voltages are set by leakage alone, which at -40 °C is far
+below the simulator's gmin. The schematic happened to converge, but the extracted cell,
+with its own junction areas, did not. A plain ``op`` of the powerdown deck at ss_1v14_m40
+showed it: gmin stepping, source stepping and the transient operating point all failed with
+the extracted OTA, and converged in 30 s with the schematic OTA in its place. A 1 GΩ
+resistor from the tail alone, or from fn and fp alone, to vssa made the extracted case
+converge, which located the node. The powerdown transient at tt_1v20_27, whose operating
+point did converge, had not finished after 30 minutes (3 minutes with the schematic OTA).
+
+The fix is in the OTA. Each of tail, sp and sn has a 0.15/10 µm nMOS to vssa on preset,
+the only OTA pin that is high in power-down. With the tail at vssa the input pair and its
+cascodes conduct, so the drains and folding nodes follow it down, and every node of the OTA
+has a path through conducting devices. preset is also high for the first two periods after
+release, so the clamps are long and weak and the CMFB takes up their current while the
+preset lasts.
+
+This is not yet enough for the extracted cell. With the clamps, the powerdown deck's
+``op`` converges with the schematic OTA at tt_1v20_27 in 33 s (tail, dn and fn at 0.5 mV),
+but with the extracted OTA it fails at tt_1v20_27, where it had converged without the
+clamps. Gmin stepping also reports singular matrices on the switched-supply logic
+(``xdec.xdatapath`` clkneg and net6 nodes), whose cells sit on vdds at 0 V in power-down, so
+every one of their internal nodes rests on leakage too. The whole-converter operating point
+is therefore still decided by leakage somewhere, and the extracted OTA, which differs from
+the schematic only in its junction areas and its split fingers, tips it. The next step is
+to give the switched-supply logic's nodes a path as well, and to repeat the operating point
+of the powerdown deck with the extracted OTA at every corner.
+
+The benches that read the OTA's devices by name (``loop`` for the CM loop gain, ``headroom``
+for vds and vdsat) now read replica devices instead. Each replica copies the terminal
+voltages of one OTA device through VCVSs, so it loads nothing and reads the same on the
+schematic and on the extracted cell. The nets they need (tail, dn, dp, fn, fp, sp, sn and
+cmfb) carry text labels on their Metal2 tracks, so their names survive extraction. The
+headroom bench checks that the replica currents balance at each of those nodes within 1 %
+and prints its failing figure when they do not, or when a replica cannot be read.
+
+The drawing's p row slid left into the port comb once the n row grew, and shorted vbp to
+phtb. The slide now counts the comb pads as verticals.

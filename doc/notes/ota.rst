@@ -123,3 +123,15 @@ The step check bounds the overshoot at 8.7 %, which is what a two-pole loop with
 60° minimum margin shows (ζ = 0.61). More overshoot means that the margin reading
 overstates the damping, as it does in the sampling loops, where a third pole (the switch)
 adds ringing at the same margin.
+
+Floating nodes in power-down
+----------------------------
+
+In power-down every bias line is at a rail, and the tail, the input pair's drains, the
+folding nodes and the nMOS source nodes (sp, sn) were held by off devices only. The
+converter's power-down operating point then rested on leakage, and it failed at
+ss_1v14_m40 with the extracted OTA. A 0.15/10 µm nMOS on preset now pulls each of tail, sp
+and sn to vssa. preset is also high for the first two periods after release, so the clamps
+are kept near 350 kΩ (a hand estimate, not simulated). That takes under 1 µA from the 20
+µA tail and about 0.6 µA from the 2.5 µA nMOS source while the preset lasts, which the
+CMFB absorbs. In operation they are off and add only junction capacitance.
