@@ -91,3 +91,21 @@ and prints its failing figure when they do not, or when a replica cannot be read
 
 The drawing's p row slid left into the port comb once the n row grew, and shorted vbp to
 phtb. The slide now counts the comb pads as verticals.
+
+The loop bench at tt_1v20_27 reads the extracted OTA as follows, against its schematic
+(both with the clamps and the replicas):
+
+=====================  ==========  =========
+Figure                 extracted   schematic
+=====================  ==========  =========
+phase margin           66.5°       67.7°
+CM phase margin        89.9°       86.3°
+CM loop gain           10.4        12.1
+GBW in MDAC1           11.0 MHz    12.4 MHz
+output CM error        33.8 mV     9.7 mV
+step overshoot         3.2 %       2.7 %
+=====================  ==========  =========
+
+The output CM error misses its 10 mV limit with the extracted OTA. Its cause (wiring
+capacitance on the CMFB gate or the outputs, or charge from the CMFB switches) has not been
+looked for yet.
