@@ -262,14 +262,18 @@ class Cap:
 
 class CapArray:
     """Unit cmims in one row, in the order given: "a" and "b" the two capacitors, "d" a
-    dummy with its plates shorted. The top plates of a and b share a TopMetal1 strap above
-    the row, which goes down to M4 over the first or last real unit (tap "left" or
-    "right"), and the bottom plates come out below it, a on an M3 line and b on an M4 line
-    further down, so that b's drops cross a's line on another layer."""
+    dummy with its plates on vssa. The top plates of a and b share a TopMetal1 strap above
+    the row, which goes down to M4 over the first real unit, and the bottom plates come out
+    below it, a on an M3 line and b on an M4 line further down, so that b's drops cross a's
+    line on another layer. A mirrored array is the same drawing turned left to right, so
+    that the two sides of a differential stage see exactly the same wiring."""
 
-    def __init__(self, devices, size, order, top, a, b, tap, gap=1.0):
+    bodies = {}
+
+    def __init__(self, devices, size, order, top, a, b, mirrored=False, gap=1.0):
         self.size, self.order, self.top, self.a, self.b, self.gap = size, order, top, a, b, gap
-        self.tap = tap
+        self.mirrored = mirrored
+        self.library = devices.library
         self.cell = devices.get("cmim", w=f"{size:g}u", l=f"{size:g}u")
         self.pitch = size + 1.2 + gap
         self.width = len(order) * self.pitch + 1.2
@@ -277,15 +281,37 @@ class CapArray:
 
     def place(self, cell, x, y, rail_y):
         """The row's lower left corner at (x, y)."""
+        body, pins = self.body(snap(rail_y - y))
+        pins = [({"top": self.top, "a": self.a, "b": self.b}[role], px, py, layer) for role, px, py, layer in pins]
+        if self.mirrored:
+            cell.add(gdstk.Reference(body, (x + self.width, y), rotation=math.pi, x_reflection=True))
+            self.pins = [(net, x + self.width - px, y + py, layer) for net, px, py, layer in pins]
+        else:
+            cell.add(gdstk.Reference(body, (x, y)))
+            self.pins = [(net, x + px, y + py, layer) for net, px, py, layer in pins]
+
+    def body(self, rail_y):
+        """The drawing with its lower left corner at the origin, and its pins by role."""
+        key = (self.size, self.order, self.gap, rail_y)
+        if key in CapArray.bodies:
+            return CapArray.bodies[key]
+        cell = gdstk.Cell(f"caparray_{len(CapArray.bodies)}")
+        self.library.add(cell)
         s = self.size
-        units = [(x + 1.2 + k * self.pitch, y + 4.2, kind) for k, kind in enumerate(self.order)]
-        line_a, line_b = y + 2.4, y + 1.6
+        units = [(1.2 + k * self.pitch, 4.2, kind) for k, kind in enumerate(self.order)]
+        line_a, line_b = 2.4, 1.6
         for ux, uy, kind in units:
             cell.add(gdstk.Reference(self.cell, (ux, uy)))
             rect(cell, TOPMETAL1, ux + s - 1.97, uy + s - 1.0, ux + s - 0.33, uy + s + (2.4 if kind == "d" else 2.95))
             if kind == "d":
+                # A dummy's plates go to the vssa rail. Left floating, they had no DC path
+                # and the extracted stage's operating point was a singular matrix.
                 square(cell, TOPVIA1, ux + s - 1.15, uy + s + 1.75, 0.42)
-                rect(cell, METAL5, ux + s - 1.65, uy + s + 0.5, ux + s - 0.65, uy + s + 2.25)
+                rect(cell, METAL5, ux + s - 1.65, uy + s + 0.5, ux + s - 0.65, uy + s + 3.0)
+                square(cell, VIA4, ux + s - 1.15, uy + s + 2.6, VIA_SIZE)
+                rect(cell, METAL4, ux + s - 1.15 - WIRE / 2, uy + s + 2.6 - PAD / 2, ux + s - 1.15 + WIRE / 2,
+                     rail_y - 0.08 + PAD / 2)
+                via_stack(cell, ux + s - 1.15, rail_y - 0.08, METAL1, METAL4, m1_pad=False)
                 continue
             rect(cell, METAL5, ux, uy - 1.6, ux + 1.0, uy - 0.6)
             square(cell, VIA4, ux + 0.5, uy - 1.1, VIA_SIZE)
@@ -298,18 +324,19 @@ class CapArray:
         xs_b = [ux + 0.5 for ux, uy, kind in units if kind == "b"]
         top_y = real[0][1] + s
 
-        # top plate strap, its way down to M4 at the tap end, and the bottom plate lines
+        # top plate strap, its way down to M4, and the bottom plate lines
         rect(cell, TOPMETAL1, real[0][0] + s - 1.97, top_y + 1.31, real[-1][0] + s - 0.33, top_y + 2.95)
-        end = real[0 if self.tap == "left" else -1][0] + s - 1.15
+        end = real[0][0] + s - 1.15
         square(cell, TOPVIA1, end, top_y + 2.13, 0.42)
         square(cell, METAL5, end, top_y + 2.13, 1.0)
         square(cell, VIA4, end, top_y + 2.13, VIA_SIZE)
-        left, right = x + 0.6, x + self.width - 0.6
+        left, right = 0.6, self.width - 0.6
         rect(cell, METAL3, left - PAD / 2, line_a - PAD / 2, max(xs_a) + PAD / 2, line_a + PAD / 2)
         rect(cell, METAL4, min(xs_b) - PAD / 2, line_b - PAD / 2, right + PAD / 2, line_b + PAD / 2)
         square(cell, VIA3, left, line_a, VIA_SIZE)
-        self.pins = [(self.top, end, top_y + 2.13, METAL4), (self.a, left, line_a, METAL4),
-                     (self.b, right, line_b, METAL4)]
+        pins = [("top", end, top_y + 2.13, METAL4), ("a", left, line_a, METAL4), ("b", right, line_b, METAL4)]
+        CapArray.bodies[key] = (cell, pins)
+        return cell, pins
 
 
 STACK = [METAL1, METAL2, METAL3, METAL4, METAL5]
@@ -497,6 +524,7 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
         x = slide_right(x, cap_fits)
         cap.place(cell, x + 0.6, rail_y - RAIL / 2 - 2.0 - cap.height, rail_y)
         x += cap.width + CAP_GAP
+    caps_right = x + 0.6 - CAP_GAP if caps else 0
 
     # A rail that a gate needs reaches the channel through a tie at the right end.
     ties = []
@@ -506,7 +534,8 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
         width += 1.5
 
     # rails, taps and the n well
-    vss = rail_with_taps(cell, "vssa", -margin, width, 0, False)
+    # The vssa rail runs on over the capacitor row, whose dummies it holds.
+    vss = rail_with_taps(cell, "vssa", -margin, max(width, caps_right), 0, False)
     vdd = rail_with_taps(cell, "vdda", -margin, width, p_base, True)
     rect(cell, NWELL, -margin, p_base - p_reach + 0.1, width, max(vdd) + 0.4)
     for net, (low, high) in (("vssa", vss), ("vdda", vdd)):
@@ -744,12 +773,29 @@ def mdac(devices):
         ("bsp", "bsn", "mid", 2, 1),
         ("bsn", "vrefp", "dn", 2, 1), ("bsn", "vrefn", "up", 2, 1),
         ("bfn", "voutn", "pa", 2, 1), ("vinn", "bfn", "ps", 2, 1), ("vinn", "bsn", "ps", 2, 1),
-        ("tp", "voutn", "pse", 8, 4), ("tn", "voutp", "pse", 8, 4),
     ]
+
+    # Top-plate T switches, mirrored about the summing nodes' halves in the middle. The
+    # middle node is the outer net of every device, so that its strips part each summing
+    # node from its output.
+    switches += [
+        ("tpm", "voutn", "pse", 16, 8), ("tpm", "vcm", "pseb", 1, 1), ("tpm", "tp", "pse", 16, 8),
+        ("tnm", "tn", "pse", 16, 8), ("tnm", "vcm", "pseb", 1, 1), ("tnm", "voutp", "pse", 16, 8),
+    ]
+
     # Transmission gates, the n device in the n row and the p device, twice as wide, above
     # it. The top-plate switches go last, at the end next to the OTA's inputs.
-    nmos = [Mos(devices, "nmos", wn, 0.13, ng, a, b, enable) for a, b, enable, wn, ng in switches]
-    pmos = [Mos(devices, "pmos", 2 * wn, 0.13, ng, a, b, enable + "b") for a, b, enable, wn, ng in switches]
+    # A pull's gate goes to the far end of the channel from its partner's, so the pull has an
+    # empty slot after it in the n row and before it in the p row, to keep the two gate
+    # stacks from lining up.
+    nmos, pmos = [], []
+    for a, b, enable, wn, ng in switches:
+        if b == "vcm":
+            pmos.append(Gap(0.6))
+        nmos.append(Mos(devices, "nmos", wn, 0.13, ng, a, b, enable))
+        pmos.append(Mos(devices, "pmos", 2 * wn, 0.13, ng, a, b, {"pseb": "pse"}.get(enable, enable + "b")))
+        if b == "vcm":
+            nmos.append(Gap(0.6))
 
     # Power-down clamps on the bottom plates go at both ends of the n row. The gap keeps
     # their gate line off the tn vertical.
@@ -757,10 +803,12 @@ def mdac(devices):
     nmos = clamps[:2] + nmos + [Gap(2.4)] + clamps[2:]
 
     # Cs and Cf of each side as four 50 fF units each, in common centroid between dummies.
-    # Each top plate goes down at the array's inner end, under the OTA's inputs.
-    order = "dabbaabbad"
-    caps = [CapArray(devices, 5.775, order, "tp", "bsn", "bfn", "right"),
-            CapArray(devices, 5.775, order, "tn", "bsp", "bfp", "left")]
+    # Each array has one a and one b unit beside a dummy, and the tp array is the tn array
+    # mirrored, so that Cs and Cf couple the same to their summing node. Each top plate
+    # goes down at the array's inner end, under the OTA's inputs.
+    order = "dbaababbad"
+    caps = [CapArray(devices, 5.775, order, "tp", "bsn", "bfn", mirrored=True),
+            CapArray(devices, 5.775, order, "tn", "bsp", "bfp")]
 
     # comparators and decode on the left, the OTA turned at the right end, all above the switches
     latch, amplifier = comparator(devices), ota(devices)
@@ -791,7 +839,7 @@ def mdac(devices):
     # same on both sides, and the outputs further up.
     nets = ["vssa", "preset", "presetb", "dh", "dhn", "dl", "dln",
             "ps", "pse", "pa", "up", "dn", "mid", "vinp", "vinn", "vrefp", "vrefn", "bsp", "bsn", "bfp", "bfn",
-            "vcm", "vbn", "vbnc", None, "tn", None, "vdda", None, "tp", None, "vbp", "vbpc", "vcmref",
+            "vcm", "vbn", "vbnc", None, "tn", "tnm", "vdda", "tpm", "tp", None, "vbp", "vbpc", "vcmref",
             None, "voutp", None, "voutn", None, "psb", "pseb", "pab", "upb", "dnb", "midb", "pdn", "pdl"]
     ports = ["vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "ps", "psb", "pse", "pseb", "pa", "pab",
              "preset", "presetb", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "dl", "dh"]

@@ -18,10 +18,20 @@ xssn vinn bsn ps psb vdda vssa tgate
 xsfn vinn bfn ps psb vdda vssa tgate
 * top plates to the opposite outputs: the OTA samples in unity feedback, so Cs and Cf store
 * its offset and the amplify phase cancels it
-* 8u/16u: the switch sits inside the unity-feedback loop, and at 1u/2u its resistance left
-* the sampling loop 40 deg of phase margin at ss_1v14_m40
-xstp tn voutp pse pseb vdda vssa tgate wn=8u wp=16u
-xstn tp voutn pse pseb vdda vssa tgate wn=8u wp=16u
+* Each is a T switch whose middle node goes to vcm while it is open. A single switch left
+* its drain to source capacitance from the summing node to its own output, in parallel
+* with Cf in the amplify phase (3.3 fF, a 1.6 % gain error)
+* 16u/32u halves: in series they give the resistance of one 8u/16u switch, which the
+* sampling loop needs inside its unity feedback (1u/2u left it 40 deg of phase margin at
+* ss_1v14_m40)
+xstp1 tn tnm pse pseb vdda vssa tgate wn=16u wp=32u
+xstp2 tnm voutp pse pseb vdda vssa tgate wn=16u wp=32u
+xstn1 tp tpm pse pseb vdda vssa tgate wn=16u wp=32u
+xstn2 tpm voutn pse pseb vdda vssa tgate wn=16u wp=32u
+* 1u/2u pull: it only has to bring the middle node back to vcm within a few ns after the
+* output steps, and while sampling its capacitance is inside the loop
+xstpc tnm vcm pseb pse vdda vssa tgate wn=1u wp=2u
+xstnc tpm vcm pseb pse vdda vssa tgate wn=1u wp=2u
 
 * amplify: Cf onto the outputs
 xafp bfp voutp pa pab vdda vssa tgate
