@@ -479,10 +479,12 @@ def slide_right(start, fits):
     raise SystemExit("no position clears the verticals")
 
 
-def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
+def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=(), shields=()):
     """An n row on the vssa rail and a flipped p row under the vdda rail, with the routing
     channel between them, any capacitors in a row below the vssa rail and any sub-cells
-    above the vdda rail, left or right of the rows."""
+    above the vdda rail, left or right of the rows. A shield (net, first, second) is a
+    vertical of net from its track up to the sub-cells, midway between their pins of the
+    other two nets."""
     cell = gdstk.Cell(name)
     caps = list(caps)
 
@@ -502,7 +504,11 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=()):
     scratch = gdstk.Cell("scratch")
     rail_y = -(RAIL_GAP + RAIL / 2)
 
-    instances = place_above(cell, above, -margin - 10.0, width + 4.0, p_base + RAIL_GAP + RAIL + 2.0)
+    floor = p_base + RAIL_GAP + RAIL + 2.0
+    instances = place_above(cell, above, -margin - 10.0, width + 4.0, floor)
+    for net, first, second in shields:
+        ends = [(x, y) for part in instances for pin, x, y, _ in part.pins if pin in (first, second)]
+        instances.append(Shield(net, snap(sum(x for x, y in ends) / len(ends)), max(y for x, y in ends)))
 
     # The p row, then the capacitor row, slide until no vertical meets another.
     def p_fits(offset):
@@ -597,6 +603,13 @@ class Tie:
 
     def place(self, cell):
         via_stack(cell, *self.pins[0][1:3], METAL1, METAL3, m1_pad=False)
+
+
+class Shield:
+    """An M3 vertical that only ends on its track."""
+
+    def __init__(self, net, x, y):
+        self.pins = [(net, x, y, METAL3)]
 
 
 CAP_GAP = 3.0
@@ -843,7 +856,10 @@ def mdac(devices):
             None, "voutp", None, "voutn", None, "psb", "pseb", "pab", "upb", "dnb", "midb", "pdn", "pdl"]
     ports = ["vinp", "vinn", "voutp", "voutn", "vrefp", "vrefn", "vcm", "ps", "psb", "pse", "pseb", "pa", "pab",
              "preset", "presetb", "vbn", "vbnc", "vbp", "vbpc", "vcmref", "dl", "dh"]
-    return rows_and_channel("mdac", nmos, pmos, nets, ports, caps, above)
+    # The OTA's tn and voutp pads are 3.6 um apart, and their verticals ran side by side
+    # down to the channel with nothing between them, so a vdda vertical parts them.
+    shields = [("vdda", "tn", "voutp")]
+    return rows_and_channel("mdac", nmos, pmos, nets, ports, caps, above, shields)
 
 
 CELLS = {"comparator": comparator, "ota": ota, "mdac": mdac}
