@@ -483,8 +483,8 @@ def rows_and_channel(name, nmos, pmos, nets, ports, caps=(), above=(), shields=(
     """An n row on the vssa rail and a flipped p row under the vdda rail, with the routing
     channel between them, any capacitors in a row below the vssa rail and any sub-cells
     above the vdda rail, left or right of the rows. A shield (net, first, second) is a
-    vertical of net from its track up to the sub-cells, midway between their pins of the
-    other two nets."""
+    vertical of net midway between the sub-cells' pins of the other two nets, from its
+    track up to the higher of those pins."""
     cell = gdstk.Cell(name)
     caps = list(caps)
 
@@ -848,8 +848,8 @@ def mdac(devices):
                          phtb="pab", preset="preset", presetb="presetb"), "turned"),
     ]
 
-    # The summing nodes' tracks have quiet bias nets beyond their empty neighbours, the
-    # same on both sides, and the outputs further up.
+    # Each summing node's track has an empty track on one side and its T switch's middle
+    # node on the other, quiet nets beyond, the same on both sides, and the outputs further up.
     nets = ["vssa", "preset", "presetb", "dh", "dhn", "dl", "dln",
             "ps", "pse", "pa", "up", "dn", "mid", "vinp", "vinn", "vrefp", "vrefn", "bsp", "bsn", "bfp", "bfn",
             "vcm", "vbn", "vbnc", None, "tn", "tnm", "vdda", "tpm", "tp", None, "vbp", "vbpc", "vcmref",

@@ -14,32 +14,89 @@ With the top plates switched onto the OTA outputs for offset cancellation, any c
 from a summing node to its own output (tn to voutp, tp to voutn) carries no charge at the
 end of sampling and sits in parallel with Cf in the amplify phase. The residue gain becomes
 (Cs + Cf) / (Cf + Cx), so 4 fF against 200 fF is a 2 % gain error, twenty times the error
-budget's share for the capacitor ratio.
+budget's share for the capacitor ratio. A summing node's capacitance to the other output
+counts with the opposite sign, so each half sees its own coupling less its cross coupling,
+and the differential gain sees the mean of the two halves.
 
 The first floorplan put the OTA far to the right of the capacitor rows, and the summing
 node tracks ran about 80 µm: tn carried 52.6 fF, 8 fF of it to voutp. Turning the OTA so
 that its inputs face the rows and moving the top-plate switches to the OTA's end brought
-tn to 41.2 fF and tp to 40.0 fF, but tn to voutp is still 4.5 fF and tp to voutn 3.9 fF.
-Extracting the pieces alone showed where it comes from: the OTA's own input wiring gives
-14.4 fF on inn (0.4 fF of it to outp), one capacitor array 11.9 fF, and one 8u/16u
-top-plate switch 6.5 fF, of which 3.3 fF is its drain and source strips side by side.
+tn to 41.2 fF and tp to 40.0 fF, but tn to voutp was still 4.5 fF and tp to voutn 3.9 fF.
+Most of it was the top-plate switch itself. An 8u/16u transmission gate has its drain and
+source strips side by side along its whole width, 3.3 fF, and the switch cannot be made
+narrower because it sits inside the OTA's unity-feedback loop while the stage samples (at
+1u/2u that loop kept only 40° of phase margin at ss_1v14_m40).
 
-This is not fixed. The switch was widened from 1u/2u to 8u/16u because it sits inside the
-unity-feedback loop while the stage samples, and at 1u/2u that loop kept only 40° of phase
-margin at ss_1v14_m40 (see the OTA notes). A wide switch and a small feedthrough pull in
-opposite directions. The fix we intend is a T switch (two series halves whose middle node
-is pulled to vcm while they are open), which turns the feedthrough into capacitance to a
-quiet node, together with an OTA input drawn with shorter wires. Until then the whole-ADC
-benches simulate the MDAC from its schematic, and only ``signoff/mdac.toml`` runs the
-extracted stage.
+Each top-plate switch is now a T switch: two 16u/32u halves in series, which together have
+the resistance of the old 8u/16u switch, and a 1u/2u pull from their middle node (tnm,
+tpm) to vcm that closes while the halves are open. The strip capacitance of each half now
+goes to the middle node, which is quiet in the amplify phase. In the rows the middle node
+is the outer net of every device of the T, so its strips part the summing node from the
+output. The OTA's tn and voutp pads are 3.6 µm apart and their verticals ran side by side
+down to the channel; a vdda vertical now runs between them.
 
-Cs and Cf arrays on the p side
-------------------------------
+=================  ==========  ==========  ==========  ==========
+Coupling (fF)      tn-voutp    tn-voutn    tp-voutn    tp-voutp
+=================  ==========  ==========  ==========  ==========
+Single switch      4.48        0.09        3.87        0.89
+T switch           0.75        0.09        0.11        0.34
+T switch, shield   0.54        0.09        0.11        0.34
+=================  ==========  ==========  ==========  ==========
 
-tn couples 2.83 fF to bfp and 2.62 fF to bsp. The 0.21 fF difference is about 0.1 % of
-200 fF, the whole budget for the Cs/Cf ratio. The n side is balanced (2.83 and 2.82 fF).
-The arrays must be routed the same on both plates before the stage is simulated extracted
-in the converter.
+The extracted OTA alone gives 0.41 fF from inn to outp and 0.19 fF from inp to outp, so
+most of what is left on tn is inside the OTA cell. Net of the cross couplings the tn half
+sees 0.45 fF and the tp half −0.23 fF, a mean of 0.11 fF or 0.06 % of Cf (1.8 % before).
+The wider halves add 4 fF to tn (45.5 fF in all), which lowers the amplify phase's
+feedback factor by about 1 %.
+
+The loop bench still draws the top-plate switch as one tgate of top_wn and top_wp. With
+the T switch put in its MDAC stages instead, its operating point and its transient
+operating point both failed at ss_1v14_m40, so the sampling loop has not yet been checked
+with the T switch.
+
+Cs and Cf arrays
+----------------
+
+tn coupled 2.83 fF to bfp and 2.62 fF to bsp. The 0.21 fF difference is about 0.1 % of
+200 fF, the whole budget for the Cs/Cf ratio. Extracting one array alone showed that most
+of it is in the array. A bottom plate couples to the top plates of its neighbours, and in
+the order ``dabbaabbad`` both units beside the dummies were Cs, so Cs lost that coupling
+at both ends (0.19 fF). The order is now ``dbaababbad``, still common centroid, with one
+Cs and one Cf unit beside a dummy. Because each unit's bottom tab is on its left and its
+top tab on its right, the two ends are not alike, and the top plate's tap over the first
+real unit adds a little more. The n side had looked balanced only because its switch
+wiring happened to make up the difference. The tp array is now the tn array's drawing
+turned left to right, so both sides see the same array.
+
+=========  ========  ========  ========  ========
+(fF)       tn-bfp    tn-bsp    tp-bfn    tp-bsn
+=========  ========  ========  ========  ========
+Before     2.83      2.62      2.83      2.82
+Now        2.72      2.74      2.72      2.78
+=========  ========  ========  ========  ========
+
+The remaining difference is at most 0.06 fF, 0.03 % of Cf.
+
+Floating dummy units
+--------------------
+
+The dummy units had their plates shorted to each other and to nothing else. In the
+extracted netlist each dummy was a node with capacitors only, so the stage deck's
+operating point was a singular matrix (``check node`` named the dummy's net) and gmin and
+source stepping failed. The schematic has no dummies, which is why only the extracted
+stage failed. The dummies now go down to the vssa rail, which was extended over the whole
+capacitor row, and a check of the extracted netlist finds no node without a DC path.
+The extracted stage then converged at tt_1v20_27.
+
+Pull switches in the rows
+-------------------------
+
+The rows are placed by sliding the p row until no two verticals of different nets meet.
+In every other transmission gate the n device's gate goes to a low track and the p
+device's to a high one, so both verticals stay short. The pull is gated the other way
+round, pseb on the n device and pse on the p device, so its two gate verticals crossed the
+whole channel at the same x and no position of the p row cleared them. The pull now has an
+empty slot after it in the n row and before it in the p row.
 
 The extracted OTA in the whole converter
 ----------------------------------------
