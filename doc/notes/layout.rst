@@ -46,13 +46,23 @@ T switch, shield   0.54        0.09        0.11        0.34
 The extracted OTA alone gives 0.41 fF from inn to outp and 0.19 fF from inp to outp, so
 most of what is left on tn is inside the OTA cell. Net of the cross couplings the tn half
 sees 0.45 fF and the tp half −0.23 fF, a mean of 0.11 fF or 0.06 % of Cf (1.8 % before).
-The wider halves add 4 fF to tn (45.5 fF in all), which lowers the amplify phase's
-feedback factor by about 1 %.
+The wider halves add 4 fF of wiring to tn (45.5 fF in all) and more in their junctions.
 
-The loop bench still draws the top-plate switch as one tgate of top_wn and top_wp. With
-the T switch put in its MDAC stages instead, its operating point and its transient
-operating point both failed at ss_1v14_m40, so the sampling loop has not yet been checked
-with the T switch.
+The loop bench still draws the top-plate switch as one tgate of top_wn and top_wp. A copy
+of it with the T switch in its MDAC stages gave at tt_1v20_27:
+
+====================  ===============  ===============
+Configuration         Single 8u/16u    T switch
+====================  ===============  ===============
+MDAC1 sampling        72.0° 0.76 %     72.9° 0.32 %
+MDAC6 sampling        76.6° 0.00 %     76.9° 0.00 %
+MDAC1 amplify (GBW)   12.2 MHz         11.5 MHz
+====================  ===============  ===============
+
+Each entry gives the phase margin and the step overshoot. At ss_1v14_m40 the copy with
+the T switch did not reach an operating point (the plain, the gmin and source stepping and
+the transient operating points all failed), so the sampling loop with the T switch is not
+yet checked at the corner where it is weakest.
 
 Cs and Cf arrays
 ----------------
@@ -86,7 +96,18 @@ operating point was a singular matrix (``check node`` named the dummy's net) and
 source stepping failed. The schematic has no dummies, which is why only the extracted
 stage failed. The dummies now go down to the vssa rail, which was extended over the whole
 capacitor row, and a check of the extracted netlist finds no node without a DC path.
-The extracted stage then converged at tt_1v20_27.
+The extracted stage now reaches its operating point, and the ``stage`` bench of
+``signoff/mdac.toml`` gives:
+
+===============  =====================  ===========================
+Corner           Settling error (LSB)   Residue from ideal (LSB)
+===============  =====================  ===========================
+tt_1v20_27       0.082                  0.052
+ss_1v14_m40      0.090                  0.056
+===============  =====================  ===========================
+
+The row settling_extracted allows 0.25 LSB. The other three corners have not been run
+extracted.
 
 Pull switches in the rows
 -------------------------
