@@ -73,9 +73,11 @@ crdy ready 0 20f
 
 .control
 set num_threads=1
-* xtrtol is left unset, so trtol stays at the 1 that the d_cosim bridges force. With
-* set xtrtol=7 the run stopped with "timestep too small" on clock and phase edges
-* (tt_1v20_27 at 7.1 us, ss_1v14_m40 at 1.1 to 1.6 us), and with 3 at ss_1v14_m40.
+* xtrtol is left unset, so trtol stays at the 1 that the d_cosim bridges force, and the
+* print step stays at 1 ns. A step that grows to about 0.5 ns or more ahead of a phase
+* start or a clock edge fails there, and no shorter retry converges: trtol 3 and 7 and a
+* 10 ns print step all stopped with "timestep too small". trtol 2 ran the wake run at
+* ss_1v14_m40 with the same codes in 0.85 of the time.
 save vdd_s clk pd ready code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 vd vsup#branch
 + xadc.s0p xadc.s0n xadc.s1p xadc.s1n xadc.s2p xadc.s2n xadc.s3p xadc.s3n
 + xadc.s4p xadc.s4n xadc.s5p xadc.s5n xadc.s6p xadc.s6n

@@ -92,3 +92,62 @@ stopped at 1.1 to 1.6 µs with xtrtol = 7 and at 14.1 µs with 3, and ran to its
 1. At ff_1v26_m40 it ran to its end with 3, and at tt_1v20_27 it stopped at 7.1 µs
 with 7. The deck therefore leaves xtrtol unset and keeps only KLU, which costs the
 speed-up of the tolerance.
+
+
+Run time of the staircase
+-------------------------
+
+At ss_1v14_m40 the 32-level staircase took 59 minutes and the four-level wake run
+20 minutes, each on one thread of a machine that was running six to eight ngspice jobs
+on its eight cores. In the wake run 89 % of the time is device evaluation, a quarter of
+the time points are rejected, and two thirds of the accepted ones fall in the first
+25 ns after a clock edge, in three bursts of a few picoseconds per step: the clock edge
+itself, the end of the main phase about 6 ns later and the start of the next phase
+about 12 ns later. The quiet rest of each half period runs at the 1 ns print step.
+
+The only levers that shorten this are a looser trtol and a longer print step, and both
+stop the run with "timestep too small". The stop is always at a switching event that
+the solver reaches with a long step:
+
+- With ``set xtrtol=7`` the step grows to 0.4 to 0.9 ns over the quiet 10 ns of the gap,
+  while the gap RC brings ``lowhold`` or ``highhold`` to the threshold of the inverter
+  that starts the next phase. The stop comes on that phase start (1.3606 µs at
+  ss_1v14_m40, the start of p2 after the falling clk edge at 1.35 µs). Nothing in the
+  source marks that instant, so no breakpoint shortens the step ahead of it.
+- With trtol at 1 and a 10 ns print step the run stopped on the rising clk edge at
+  1.1 µs.
+- Once the first attempt fails, every retry fails as well, down to a step of
+  1.25e-21 s, and each stop spent 1212 or 1414 iterations on its last time point.
+
+The cause is in the solver, not in the netlist. The same stop came with the logic as
+standard cells instead of d_cosim (no XSPICE device, so trtol is 7 by default; stop at
+the p1 start at 0.6106 µs, "trouble with node vdd"), with ideal resistors in place of
+every ``rppd`` (stop at the p1 start at 1.1099 µs) and with ``itl4=100`` (unchanged).
+With the step held to 0.25 ns, ``set xtrtol=7`` ran through every phase start to
+2.2 µs. So no node lacks a path and no bridge edge is to blame, and neither the clock
+generator nor the bridges were changed. A retry that never converges at any step
+suggests that the models are evaluated at the failed attempt's solution rather than at
+one predicted from the accepted points (the PSP and r3_cmc models are OSDI devices), and
+the gmin stepping of the operating point already reports NaN at vdd.
+
+The deck keeps trtol at 1 and the 1 ns print step. ``set xtrtol=2`` ran the wake run
+with the same codes in 0.85 of the time, which does not reach the 12 minute target and
+sits next to the value 3 that stopped, so it is not used.
+
+Runs at ss_1v14_m40 (d_cosim logic unless noted):
+
+======================  =======  ========  ===========================  ======
+deck                    xtrtol   print     result                       time
+======================  =======  ========  ===========================  ======
+staircase, 32 levels    1        1 ns      codes exact, 6.859 mV CM     59 min
+wake, 4 levels          1        1 ns      codes exact, 6.859 mV CM     1215 s
+wake, 4 levels          2        1 ns      codes exact, 6.861 mV CM     1027 s
+wake, 4 levels          1        10 ns     stop at 1.100 µs
+to 1.37 µs              7        1 ns      stop at 1.3606 µs
+standard-cell logic     7        1 ns      stop at 0.6106 µs
+ideal resistors         7        1 ns      stop at 1.1099 µs
+step at most 0.25 ns    7        1 ns      through 2.2 µs, 10267 points
+======================  =======  ========  ===========================  ======
+
+The last row took 1.7 times the time points of the trtol 1 run over the same 2.2 µs, so
+a shorter maximum step is no way round the stop either.
