@@ -146,7 +146,7 @@ wake, 4 levels          1        10 ns     stop at 1.100 µs
 to 1.37 µs              7        1 ns      stop at 1.3606 µs
 standard-cell logic     7        1 ns      stop at 0.6106 µs
 ideal resistors         7        1 ns      stop at 1.1099 µs
-step at most 0.25 ns    7        1 ns      through 2.2 µs, 10267 points
+step at most 0.25 ns    7        1 ns      to 2.2 µs, 10267 points
 ======================  =======  ========  ===========================  ======
 
 The last row took 1.7 times the time points of the trtol 1 run over the same 2.2 µs, so
