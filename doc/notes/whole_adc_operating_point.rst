@@ -132,7 +132,9 @@ the gmin stepping of the operating point already reports NaN at vdd.
 
 The deck keeps trtol at 1 and the 1 ns print step. ``set xtrtol=2`` ran the wake run
 with the same codes in 0.85 of the time, which does not reach the 12 minute target and
-sits next to the value 3 that stopped, so it is not used.
+sits next to the value 3 that stopped, so it is not used. At ss_1v14_85 the wake run
+with trtol 2 ended with ready still low and the output common mode up to 90 mV from vcm.
+That run has not yet been compared with one at trtol 1.
 
 Runs at ss_1v14_m40 (d_cosim logic unless noted):
 
