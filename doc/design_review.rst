@@ -156,7 +156,9 @@ Findings of the first circuit's review
        sit on the preset OTA outputs and every comparator is in reset. Pull-downs driven
        from the phases hold the SHA and MDAC bottom plates, preset is forced high by pd,
        and the switched logic rail is pulled low. The cause and the op results are in
-       doc/notes/whole_adc_operating_point.rst.
+       doc/notes/whole_adc_operating_point.rst. Each OTA's tail and nMOS source nodes,
+       which sit between off devices in power-down, have a weak clamp on preset, and the
+       drawn MDAC's dummy capacitors are tied to vssa (doc/notes/layout.rst).
      - A plain ``op`` of the staircase deck at ss_1v14_m40 and ff_1v26_m40, with
        standard-cell logic and with d_cosim; ``staircase`` and ``powerdown`` at every
        corner in CI, both starting from power-down. ``stage`` and ``offset`` also start
@@ -166,8 +168,10 @@ Findings of the first circuit's review
      - The staircase took 30 minutes at tt and over 60 at ss_1v14_85.
      - ``.option klu`` in the whole-ADC decks and a short powerdown deck. ``set
        xtrtol=7`` made the staircase stop on clock edges with the defined power-down
-       state (recorded in the operating-point notes), so trtol stays at 1. The staircase
-       takes 21 to 27 minutes a corner, so the 12-minute target is still missed.
+       state, and no circuit or bench cause was found for those stops (the operating-point
+       notes, "Run time of the staircase"), so trtol stays at 1. The staircase takes 21 to
+       59 minutes a corner, depending on the machine's load, so the 12-minute target and
+       the 30-minute CI are still missed. CI runs its two configurations side by side.
      - README, "Run times".
    * - C3
      - high
@@ -243,7 +247,9 @@ Departures from the plan
 * The plan sampled the top plates to vcmi, a buffered 0.65 V. Each SHA and MDAC OTA now
   samples in unity feedback, which cancels its offset, so the OTA inputs sit at vcm
   (0.6 V) and vcmi with its 5 pF decoupling is gone. The NMOS tail keeps 94 mV above its
-  vdsat at ss_1v14_m40 (``headroom``). The top-plate switches are 8u/16u because they sit
-  inside that unity-feedback loop.
+  vdsat at ss_1v14_m40 (``headroom``). The MDAC's top-plate switches are T switches of two
+  16u/32u halves, as wide as they are because they sit inside that unity-feedback loop,
+  with the middle node pulled to vcm so that their drain-source capacitance does not
+  couple a summing node to its own output (doc/notes/layout.rst).
 * The flash comparators are a cell of their own, larger than the MDAC's, for the 10 mV
   threshold row.
