@@ -106,8 +106,10 @@ tt_1v20_27       0.082                  0.052
 ss_1v14_m40      0.090                  0.056
 ===============  =====================  ===========================
 
-The row settling_extracted allows 0.25 LSB. The other three corners have not been run
-extracted.
+The row settling_extracted allows 0.25 LSB. After the OTA's power-down clamps were merged
+in, the same bench at tt_1v20_27 gave 0.070 LSB of settling error and 0.043 LSB of residue
+error (run of 2026-12-23, 22:10). The other three corners have not been run extracted
+outside CI.
 
 Pull switches in the rows
 -------------------------
@@ -157,7 +159,11 @@ every one of their internal nodes rests on leakage too. The whole-converter oper
 is therefore still decided by leakage somewhere, and the extracted OTA, which differs from
 the schematic only in its junction areas and its split fingers, tips it. The next step is
 to give the switched-supply logic's nodes a path as well, and to repeat the operating point
-of the powerdown deck with the extracted OTA at every corner.
+of the powerdown deck with the extracted OTA at every corner. Until then
+``signoff/polstep.toml`` simulates the OTA and the MDAC from their schematics, and only
+``signoff/mdac.toml`` runs the extracted stage. The extracted stage is also slow: one
+``stage`` run took 23 minutes at tt_1v20_27, against about 3 for the schematic, so six of
+them in the staircase would not fit CI either.
 
 The benches that read the OTA's devices by name (``loop`` for the CM loop gain, ``headroom``
 for vds and vdsat) now read replica devices instead. Each replica copies the terminal
