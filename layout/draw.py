@@ -402,8 +402,10 @@ def channel(cell, nets, parts, y0, ports, comb, named=()):
 
 
 def track_places(nets, y0):
-    """Track heights, one a net, where None leaves a track empty to part two sensitive nets."""
-    return {net: y0 + (k + 0.5) * TRACK_PITCH for k, net in enumerate(nets) if net}
+    """Track heights, one a net, where None leaves a track empty to part two sensitive nets
+    and a tuple puts nets that never meet, one at each end, on one track."""
+    return {net: y0 + (k + 0.5) * TRACK_PITCH for k, entry in enumerate(nets)
+            for net in (entry if isinstance(entry, tuple) else [entry]) if net}
 
 
 def verticals_clear(nets, parts, y0):
@@ -583,34 +585,102 @@ class Tie:
 CAP_GAP = 3.0
 
 
+class Mirrored(Mos):
+    """A Mos drawn mirrored left to right, with its gate stack in the gap to its right."""
+
+    def place(self, cell, x, base, flip):
+        scratch = gdstk.Cell("mirrored")
+        super().place(scratch, 0, base, flip)
+        scratch.flatten()
+        turned = scratch.copy("mirrored", translation=(x + self.width, 0), rotation=math.pi, x_reflection=True)
+        cell.add(*turned.polygons)
+        self.pins = [(net, snap(x + self.width - px), py, layer) for net, px, py, layer in self.pins]
+
+
 def comparator(devices):
 
-    # n row, mirror-symmetric about the footer
-    nmos = [
-        Mos(devices, "nmos", 0.5, 0.13, 1, "vssa", "outp", "xa"),
-        Mos(devices, "nmos", 2, 0.13, 2, "sa", "xa", "xb"),
-        Mos(devices, "nmos", 4, 0.5, 4, "ssrc", "sa", "inp"),
-        Mos(devices, "nmos", 0.89, 0.5, 1, "ssrc", "sa", "refn"),
-        Mos(devices, "nmos", 8, 0.13, 4, "vssa", "ssrc", "latch"),
-        Mos(devices, "nmos", 0.89, 0.5, 1, "ssrc", "sb", "refp"),
-        Mos(devices, "nmos", 4, 0.5, 4, "ssrc", "sb", "inn"),
-        Mos(devices, "nmos", 2, 0.13, 2, "sb", "xb", "xa"),
-        Mos(devices, "nmos", 0.5, 0.13, 1, "vssa", "outn", "xb"),
-    ]
-    # p row, flipped so that its gates face the channel
-    pmos = [
-        Mos(devices, "pmos", 1, 0.13, 1, "vdda", "outp", "xa"),
-        Mos(devices, "pmos", 0.3, 0.13, 1, "vdda", "sa", "latch"),
-        Mos(devices, "pmos", 0.5, 0.13, 1, "vdda", "xa", "latch"),
-        Mos(devices, "pmos", 1, 0.13, 1, "vdda", "xa", "xb"),
-        Mos(devices, "pmos", 1, 0.13, 1, "vdda", "xb", "xa"),
-        Mos(devices, "pmos", 0.5, 0.13, 1, "vdda", "xb", "latch"),
-        Mos(devices, "pmos", 0.3, 0.13, 1, "vdda", "sb", "latch"),
-        Mos(devices, "pmos", 1, 0.13, 1, "vdda", "outn", "xb"),
-    ]
-    nets = ["inp", "inn", "refp", "refn", "ssrc", "sa", "sb", "xa", "xb", "outp", "outn", "latch"]
+    # Both rows are mirror images about the middle, the b side drawn with Mirrored devices,
+    # so that every a net sees the same wiring as its b twin. A femtofarad more on one
+    # latch node than on its twin shifts the threshold by 20 mV or more.
+    twin = {"sa": "sb", "xa": "xb", "xa_cross": "xb_cross", "outp": "outn", "inp": "inn", "refn": "refp"}
+    twin.update({b: a for a, b in twin.items()})
+
+    def half(kind, *devices_a, middle=()):
+        side_a = [Mos(devices, kind, *device) for device in devices_a]
+        side_b = [Mirrored(devices, kind, w, l, ng, *(twin.get(net, net) for net in nets))
+                  for w, l, ng, *nets in reversed(devices_a)]
+        return side_a + list(middle) + side_b
+
+    # The gates of the cross-coupled pair are routed as xa_cross and xb_cross, on a track
+    # of their own, and join xa and xb where the two cross in the middle.
+    nmos = half("nmos", (0.5, 0.13, 1, "vssa", "outp", "xa"), (2, 0.13, 2, "sa", "xa", "xb_cross"),
+                (4, 0.5, 4, "ssrc", "sa", "inp"), (0.89, 0.5, 1, "ssrc", "sa", "refn"),
+                (4, 0.13, 2, "vssa", "ssrc", "latch"))
+
+    # Each side's own nodes share a track with their twins, one at each end, so that no
+    # track lies between an a net and its b twin. Every other pair sits between quiet
+    # tracks, because Magic couples M2 tracks up to 8 um apart, to the nearest facing edge.
+    nets = ["ssrc", ("sa", "sb"), "vssa", "inp", "inn", "refn", "outp", "outn", "refp",
+            ("xa", "xb"), ("xb_cross", "xa_cross"), "vdda", "latch"]
     ports = ["inp", "vssa", "inn", "refp", "refn", "latch", "outp", "vdda", "outn"]
-    return rows_and_channel("comparator", nmos, pmos, nets, ports)
+    channel_low = max(device.reach() for device in nmos) + 0.4
+    tracks = track_places(nets, channel_low)
+
+    # The p row keeps to the middle only where no vertical meets another or the crossing,
+    # so the gap in its middle is widened in 0.1 um steps until it does.
+    for step in range(80):
+        pmos = half("pmos", (1, 0.13, 1, "vdda", "outp", "xa"), (0.3, 0.13, 1, "vdda", "sa", "latch"),
+                    (0.5, 0.13, 1, "vdda", "xa", "latch"), (1, 0.13, 1, "vdda", "xa", "xb_cross"),
+                    middle=[Gap(0.1 * step)])
+        cell = rows_and_channel("comparator", nmos, pmos, nets, ports)
+        pins = {(net, round(x, 3), round(y, 3)) for part in nmos + pmos for net, x, y, _ in part.pins}
+        middle = snap(sum(x for _, x, _ in pins) / len(pins))
+        if any((twin.get(net, net), round(2 * middle - x, 3), y) not in pins for net, x, y in pins):
+            continue
+        crossing = cross_over(middle, tracks["xa"], tracks["xa_cross"])
+        try:
+            check_spacing(list(vertical_wires(nmos + pmos, tracks)) + crossing)
+        except SystemExit:
+            continue
+        break
+    else:
+        raise SystemExit("comparator: no p row gap keeps the b side the mirror image of the a side")
+
+    # xa goes up to its cross track on M3 left of the middle, and xb over it on M4
+    low, high = tracks["xa"], tracks["xa_cross"]
+    ends = {net: (min(x for name, x, _ in pins if name == net), max(x for name, x, _ in pins if name == net))
+            for net in ("xa", "xb", "xa_cross", "xb_cross")}
+    rect(cell, METAL2, ends["xa"][1], low - WIRE / 2, middle - CROSS + WIRE / 2, low + WIRE / 2)
+    rect(cell, METAL2, middle - CROSS - WIRE / 2, high - WIRE / 2, ends["xa_cross"][0], high + WIRE / 2)
+    rect(cell, METAL3, middle - CROSS - WIRE / 2, low - PAD / 2, middle - CROSS + WIRE / 2, high + PAD / 2)
+    for y in (low, high):
+        square(cell, VIA2, middle - CROSS, y, VIA_SIZE)
+    rect(cell, METAL2, ends["xb_cross"][1], high - WIRE / 2, middle - 3 * CROSS, high + WIRE / 2)
+    rect(cell, METAL2, middle + CROSS, low - WIRE / 2, ends["xb"][0], low + WIRE / 2)
+    via_stack(cell, middle - 3 * CROSS, high, METAL2, METAL4)
+    via_stack(cell, middle + CROSS, low, METAL2, METAL4)
+    rect(cell, METAL4, middle - 3 * CROSS - WIRE / 2, high - WIRE / 2, middle + CROSS + WIRE / 2, high + WIRE / 2)
+    rect(cell, METAL4, middle + CROSS - WIRE / 2, low - WIRE / 2, middle + CROSS + WIRE / 2, high + WIRE / 2)
+
+    # Every port and rail track runs the whole length of the rows, as its twin does. A rail
+    # track also runs on to its tie beyond the right end, under any other tie's M3.
+    left = min(x for _, x, _ in pins) - PAD / 2
+    right = max(x for _, x, _ in pins) + PAD / 2
+    ties = cell.bounding_box()[1][0] - 0.6
+    for net, y in tracks.items():
+        if net in ports:
+            rect(cell, METAL2, left, y - WIRE / 2, ties if net in RAILS else right, y + WIRE / 2)
+    return cell
+
+
+CROSS = 0.3
+
+
+def cross_over(middle, low, high):
+    """The M3 of the crossing in the middle, as verticals for the spacing check."""
+    return [("xa", middle - CROSS, low - PAD / 2, high + PAD / 2, METAL3, low),
+            ("xb", middle - 3 * CROSS, high - M2_PAD / 2 - 0.05, high + M2_PAD / 2 + 0.05, METAL3, high),
+            ("xb", middle + CROSS, low - M2_PAD / 2 - 0.05, low + M2_PAD / 2 + 0.05, METAL3, low)]
 
 
 def ota(devices):

@@ -109,3 +109,99 @@ step overshoot         3.2 %       2.7 %
 The output CM error misses its 10 mV limit with the extracted OTA. Its cause (wiring
 capacitance on the CMFB gate or the outputs, or charge from the CMFB switches) has not been
 looked for yet.
+
+Comparator threshold pulled by its wiring
+-----------------------------------------
+
+The MDAC comparator decides on the race between its two latch sides, and the extracted
+cell showed how little it takes to tilt that race. Its threshold error at tt_1v20_27 was
+about +3 mV from the schematic but -33.2 mV extracted (``error_mv``, and -32.7 mV for
+``error_quarter_n_mv``), and the comparator_threshold row read -58 mV with 30 mismatch
+samples. Both variants moved the same way, so the cell itself favoured side a.
+
+The cause was the wiring, not the devices. The first drawing placed the b devices as
+copies of the a devices rather than mirror images, and gave every net one M2 track in a
+single channel in the order of the net list. Each node therefore had different
+neighbours from its twin, and the b nets that run to the port comb at the left crossed
+the whole cell. ``python3 layout/twins.py build/extracted/comparator.spice``, after
+``signoff extract signoff/mdac.toml comparator``, sums the extracted capacitances and
+puts each coupling beside its twin. The largest differences were these:
+
+=================  ==========  =================  ==========
+Coupling           fF          Twin               fF
+=================  ==========  =================  ==========
+sb to xa           1.07        sa to xb           0.08
+sa to xa           2.11        sb to xb           2.83
+outp to xb         1.40        outn to xa         0.13
+outn to xb         1.44        outp to xa         0.60
+latch to xb        1.01        latch to xa        0.64
+latch to outn      3.00        latch to outp      0.37
+=================  ==========  =================  ==========
+
+A reduced deck with the quarter comparator alone on a short ramp, which read -33.1 mV
+for this netlist and +4.5 mV for the schematic, located the shift. With every coupling
+replaced by the mean of itself and its twin the threshold came to +1.0 mV. Restoring one
+group at a time, the cross couplings between the sides (sa and sb to the other side's x
+node) gave -18 mV, the outputs' couplings to the x nodes -28 mV, the x and s nodes'
+couplings to the quiet nets +11 mV, the latch clock +2 mV, and the inputs and references
+nothing. On the schematic, 0.5 fF added to sb alone moves the threshold by -13 mV, and
+0.5 fF to xb alone by -10 mV. A latch side therefore has to match its twin to a few tens
+of attofarads for each millivolt. The same deck showed that the inputs are not quiet.
+They are driven through 500 ohm, and a femtofarad from an s node to an input gate
+carries enough current during the decision to move that input by a few millivolts.
+
+The cell is now drawn as two mirror images about the middle. The b devices are drawn
+mirrored, the footer is split into two halves of 4/0.13 µm, and the p row is held on the
+axis by a gap in its middle, which the drawing widens until no vertical meets another.
+The drawing stops if any pin lacks its twin at the mirrored place. The tracks follow
+three rules.
+
+* sa and sb share one track, one at each end, and so do xa and xb. The gates of the
+  cross-coupled pair have a second shared track, and the x nodes change tracks where the
+  two cross in the middle, xa on M3 and xb over it on M4. No track then lies between an
+  a node and its twin, so no wire couples to one more than to the other.
+* The inputs, the references and the outputs each lie on two neighbouring tracks that
+  run the whole length of the rows, so that both twins have verticals of nearly the same
+  length.
+* Every pair lies between quiet tracks (vssa, vdda or a reference). Magic couples M2
+  tracks up to 8 µm apart, to the nearest facing edge, so a pair next to a switching
+  net would see it from one side only. The latch clock has the top track, under the p
+  row, with vdda between it and the x nodes.
+
+The track order, from the n row up, is ssrc, sa and sb, vssa, inp, inn, refn, outp,
+outn, refp, xa and xb, the cross gates, vdda and latch. The twins now differ by less
+than 0.08 fF on the s and x nodes:
+
+=================  ==========  =================  ==========
+Coupling           fF          Twin               fF
+=================  ==========  =================  ==========
+sa total           6.49        sb total           6.55
+xa total           16.77       xb total           16.70
+sa to xa           1.18        sb to xb           1.18
+outn to xa         0.73        outp to xb         0.65
+latch to xa        0.88        latch to xb        0.89
+=================  ==========  =================  ==========
+
+The remaining difference from the schematic comes from load that both sides carry alike,
+and it is not an offset. In the reduced deck the schematic's threshold sits 4.5 mV beyond
++Vref/4 and 3.9 mV beyond -Vref/4, and the extracted cell's 1.7 mV short of +Vref/4 and
+1.5 mV short of -Vref/4. The +Vref/4 variant reads the same with every coupling averaged with
+its twin. About 6.5 fF of wiring on each s node slows the discharge through the triode
+devices, which shrinks the threshold by some 6 mV on both sides, while the 0.89 µm
+reference finger was set for the schematic's trajectory. The extracted thresholds are now
+the closer of the two to their targets, so the sizes were left as they are.
+
+The comparator bench (``signoff sim signoff/polstep.toml comparator --corner CORNER
+--samples 0 -j 1``) reads the extracted cell as follows:
+
+=============  ======================  =============  ==================  =============
+Corner         ``error_mv`` before     after          quarter_n before    after
+=============  ======================  =============  ==================  =============
+tt_1v20_27     -33.2 mV                -1.7 mV        -32.7 mV            +1.8 mV
+ss_1v14_m40    not run                 -2.7 mV        not run             +2.8 mV
+=============  ======================  =============  ==================  =============
+
+The flash variants, which are still simulated from their schematic, read the same as
+before. DRC, LVS and extraction of all three cells pass
+(``signoff run signoff/mdac.toml --only drc,lvs,pex``). The comparator grew from 38.6 by
+14.9 µm to 43.1 by 15.5 µm, and the MDAC stage by 9 µm to the left.
