@@ -195,13 +195,16 @@ The comparator bench (``signoff sim signoff/polstep.toml comparator --corner COR
 --samples 0 -j 1``) reads the extracted cell as follows:
 
 =============  ======================  =============  ==================  =============
-Corner         ``error_mv`` before     after          quarter_n before    after
+Corner         ``error_mv`` before     after          quarter n before    after
 =============  ======================  =============  ==================  =============
 tt_1v20_27     -33.2 mV                -1.7 mV        -32.7 mV            +1.8 mV
 ss_1v14_m40    not run                 -2.7 mV        not run             +2.8 mV
 =============  ======================  =============  ==================  =============
 
-The flash variants, which are still simulated from their schematic, read the same as
-before. DRC, LVS and extraction of all three cells pass
+With 10 mismatch samples at tt_1v20_27 (``--samples 10 -j 2``) ``error_mv`` spreads with a
+sigma of 7.0 mV and ``error_quarter_n_mv`` with 6.4 mV, and the comparator_threshold row
+reads -21.5 mV (mean and 3 sigma) against its ±37.5 mV limit. The row's own 30 samples
+have not been run on this layout yet. The flash variants, which are still simulated from
+their schematic, moved by 0.5 mV at most, one step of the ramp. DRC, LVS and extraction of all three cells pass
 (``signoff run signoff/mdac.toml --only drc,lvs,pex``). The comparator grew from 38.6 by
 14.9 µm to 43.1 by 15.5 µm, and the MDAC stage by 9 µm to the left.
