@@ -127,6 +127,7 @@ rows. The drawn MDAC stage has its own configuration, `signoff/mdac.toml` (kind 
 | spice/ | one subcircuit per block: comparator, flash_comparator, tgate, ota, bias, clkgen, sha, mdac, flash, polstep |
 | rtl/polstep_dec.sv | ready counter and CMFB preset, and the datapath (alignment and correction) as a module on the switched rail |
 | layout/draw.py | the drawn cells comparator, ota and mdac (make layout) |
+| layout/twins.py | compares each extracted net's capacitances with its twin's on the other side |
 | benches/ | plain ngspice decks, one per bench |
 | logic/ | synthesis to the kit's standard cells and their SPICE netlist, Icarus image for d_cosim |
 | polstep/ | measurement code used by the benches' post scripts, gm/ID tables and sizing |
