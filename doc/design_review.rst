@@ -156,9 +156,10 @@ Findings of the first circuit's review
        sit on the preset OTA outputs and every comparator is in reset. Pull-downs driven
        from the phases hold the SHA and MDAC bottom plates, preset is forced high by pd,
        and the switched logic rail is pulled low. The cause and the op results are in
-       doc/notes/whole_adc_operating_point.rst. Each OTA's tail and nMOS source nodes,
-       which sit between off devices in power-down, have a weak clamp on preset, and the
-       drawn MDAC's dummy capacitors are tied to vssa (doc/notes/layout.rst).
+       doc/notes/whole_adc_operating_point.rst. The drawn MDAC's dummy capacitors are tied to
+       vssa (doc/notes/layout.rst). The OTA's tail and nMOS source nodes still sit
+       between off devices in power-down; a clamp on preset slowed vcmref and was taken
+       out (doc/notes/ota.rst).
      - A plain ``op`` of the staircase deck at ss_1v14_m40 and ff_1v26_m40, with
        standard-cell logic and with d_cosim; ``staircase`` and ``powerdown`` at every
        corner in CI, both starting from power-down. ``stage`` and ``offset`` also start

@@ -734,7 +734,6 @@ def ota(devices):
 
     # n row: the core, mirror-symmetric about the input pair, then the CMFB switches
     nmos = [
-        n(0.15, 10, 1, "vssa", "sp", "preset"),
         n(2, 2, 1, "vssa", "sp", "vbn"),
         n(10, 2, 2, "sp", "outp", "vbnc"),
         n(1, 0.5, 1, "dp", "fp", "vdda"),
@@ -744,9 +743,6 @@ def ota(devices):
         n(1, 0.5, 1, "dn", "fn", "vdda"),
         n(10, 2, 2, "sn", "outn", "vbnc"),
         n(2, 2, 1, "vssa", "sn", "vbn"),
-        n(0.15, 10, 1, "vssa", "sn", "preset"),
-        # power-down clamp on the tail
-        n(0.15, 10, 1, "vssa", "tail", "preset"),
         # refresh
         n(0.3, 0.13, 1, "rtp", "vcmref", "phr"),
         n(0.15, 0.13, 1, "rtp", "rtp", "phrb"),

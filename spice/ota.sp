@@ -95,18 +95,6 @@ xptbpp rbp presetb outp vdda sg13_lv_pmos w=2.4u l=0.13u
 xptbnn rbn preset outn vssa sg13_lv_nmos w=2.4u l=0.13u
 xptbnp rbn presetb outn vdda sg13_lv_pmos w=2.4u l=0.13u
 
-* power-down clamps
-* In power-down the bias holds vbp and vbpc at vdda and vbn, vbnc and vcmref at vssa, so
-* the tail, the input pair's drains and the folding nodes sit between off devices, and so
-* do sp and sn. With nothing but leakage on them the whole converter's power-down operating
-* point failed at ss_1v14_m40 with the extracted OTA. preset is the only pin that is high
-* in power-down, and it is high in the first two periods after release too, so the clamps
-* are long and weak: an estimated 350 kohm, under 1 uA from the tail and 0.6 uA from sp
-* while the preset lasts, which the CMFB takes up
-xpct tail preset vssa vssa sg13_lv_nmos w=0.15u l=10u
-xpcsp sp preset vssa vssa sg13_lv_nmos w=0.15u l=10u
-xpcsn sn preset vssa vssa sg13_lv_nmos w=0.15u l=10u
-
 * output load, 300 fF per side
 * at ss_1v14_m40 the transmission gates at mid-rail are near 17 kohm, which hides the next
 * stage's capacitors from the SHA and MDAC6: their loops crossed near 70 MHz at 51 deg. The

@@ -106,8 +106,8 @@ tt_1v20_27       0.082                  0.052
 ss_1v14_m40      0.090                  0.056
 ===============  =====================  ===========================
 
-The row settling_extracted allows 0.25 LSB. After the OTA's power-down clamps were merged
-in, the same bench at tt_1v20_27 gave 0.070 LSB of settling error and 0.043 LSB of residue
+The row settling_extracted allows 0.25 LSB. With the OTA's power-down clamps, since taken
+out, the same bench at tt_1v20_27 gave 0.070 LSB of settling error and 0.043 LSB of residue
 error (run of 2026-12-23, 22:10). The other three corners have not been run extracted
 outside CI.
 
@@ -148,7 +148,8 @@ the only OTA pin that is high in power-down. With the tail at vssa the input pai
 cascodes conduct, so the drains and folding nodes follow it down, and every node of the OTA
 has a path through conducting devices. preset is also high for the first two periods after
 release, so the clamps are long and weak and the CMFB takes up their current while the
-preset lasts.
+preset lasts. They slowed vcmref past its 1 µs row at ss_1v14_m40 and were taken out again
+(see the OTA notes), so the figures below that mention them describe that interim cell.
 
 This is not yet enough for the extracted cell. With the clamps, the powerdown deck's
 ``op`` converges with the schematic OTA at tt_1v20_27 in 33 s (tail, dn and fn at 0.5 mV),

@@ -135,3 +135,10 @@ and sn to vssa. preset is also high for the first two periods after release, so 
 are kept near 350 kΩ (a hand estimate, not simulated). That takes under 1 µA from the 20
 µA tail and about 0.6 µA from the 2.5 µA nMOS source while the preset lasts, which the
 CMFB absorbs. In operation they are off and add only junction capacitance.
+
+The clamps were taken out again. The startup bench holds preset high throughout, with
+seven OTAs as vcmref's load, and with the clamps on every tail vcmref settled in 1.07 µs
+at ss_1v14_m40 against the 1 µs row (CI run of 2026-12-23, 22:52), 0.79 µs without them.
+The OTA stays schematic in the converter, where the power-down operating point converges
+without them. A clamp on a pure power-down signal (the MDAC's pdl) would not act during the
+preset, but it needs a pd port on the OTA and the cells that place it.
