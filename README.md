@@ -25,50 +25,54 @@ the flash).
 
 ## Results
 
-Figures from the CI run of 2026-12-23 started at 16:32 on a clean clone of f7f290f
-(`.ci/run`, signoff 1.6c). The comparator is simulated from its extracted layout (C
-only); every other block from its schematic. "none" means the bench gave no figure.
+The figures below are from the CI run of 2026-12-23 started at 22:52 on a clean clone of
+df1b1e1 (`.ci/run`, signoff 1.6c). That run was still going when this revision was
+written: the staircase, headroom, phases, logic_cells and offset benches and the mismatch
+samples had not finished, so their rows are not given here, and the run's verdict is not
+known. Its polstep part will fail on bias_startup at ss_1v14_m40 (1.07 µs against 1 µs),
+which came from the OTA's preset clamps of that revision. The clamps were taken out
+afterwards (0.79 µs with the same bench, run by hand on the next commit), so the loop,
+stage and extracted-stage figures below describe an OTA with three more small devices than
+the one in the tree. The comparator is simulated from its extracted layout (C only) and
+every other block from its schematic, except in the `settling_extracted` row.
 
 | Row | Limit | tt_1v20_27 | ss_1v14_85 | ss_1v14_m40 | ff_1v26_m40 | ff_1v26_85 |
 |---|---|---|---|---|---|---|
-| codes_typical, codes (LSB) | ≤ 1 | 1 | 1 | 0 | 0 | 0 |
-| wake (µs) | ≤ 5 | 4.50 | 4.50 | 4.50 | 4.50 | 4.50 |
-| active_power (mW) | ≤ 2.5 at tt | 0.252 | | | | |
-| settling (LSB at 220 ns) | ≤ 0.25 | 0.0042 | 0.0023 | 0.0090 | none (stopped, see below) | 0.0082 |
-| powerdown_current (µA) | ≤ 2 | 0.058 | 0.085 | 0.022 | 0.069 | 1.50 |
-| loop_phase_margin (°) | ≥ 60 | 68.0 | 70.0 | 62.7 | 65.5 | 67.1 |
-| cm_loop_phase_margin (°) | ≥ 45 | 86.3 | 86.5 | 86.1 | 86.0 | 86.2 |
-| bias_startup (µs) | ≤ 1 | 0.58 | 0.83 | 0.79 | 0.42 | 0.72 |
-| stage_residue, own row (LSB) | ≤ 1 | 0.23 | 0.36 | 0.24 | none | 0.18 |
-| wake common mode, own row (mV) | ≤ 10 | 3.5 | 3.0 | 6.9 | 4.2 | 4.8 |
-| OTA gain, own row (dB) | ≥ 66 | 70.5 | 68.1 | 70.1 | 71.9 | 70.2 |
-| OTA headroom, own row (mV) | ≥ 50 | 70.2 | 51.7 | 74.5 | 65.0 | 61.0 |
-| loop output CM, own row (mV) | ≤ 10 | 11.8 (missed) | 12.8 (missed) | 17.2 (missed) | 12.6 (missed) | 14.7 (missed) |
-| loop step overshoot, own row (%) | ≤ 8.7 | 2.5 | 1.4 | 10.3 (missed) | 4.2 | 2.4 |
-| bias power-down current, own row (nA) | ≤ 200 | 3.6 | 5.8 | 1.1 | 2.1 | 83.9 |
-| logic ready and preset periods, own rows | 8 and 2 | none (stopped) | 8, 2 | 8, 2 | none (stopped) | 8, 2 |
+| settling_extracted, extracted MDAC stage (LSB at 220 ns) | ≤ 0.25 | 0.078 | 0.194 | 0.072 | 0.050 | 0.229 |
+| stage_residue, own row (LSB) | ≤ 1 | 0.18 | none (see below) | 0.27 | 0.03 | 0.06 |
+| powerdown_current (µA) | ≤ 2 | 0.090 | 0.103 | 0.026 | 0.159 | 1.72 |
+| loop_phase_margin (°) | ≥ 60 | 68.4 | 70.4 | 63.0 | 66.0 | 67.6 |
+| cm_loop_phase_margin (°) | ≥ 45 | 86.4 | 86.5 | 86.1 | 86.1 | 86.2 |
+| bias_startup (µs) | ≤ 1 | 0.59 | 0.85 | 1.07 (0.79 without the clamps) | 0.49 | 0.74 |
+| loop output CM, own row (mV) | ≤ 10 | 9.7 | 13.9 (missed) | 20.8 (missed) | 10.8 (missed) | 13.7 (missed) |
+| loop step overshoot, own row (%) | ≤ 8.7 | 2.3 | 1.2 | 9.9 (missed) | 3.9 | 2.1 |
+| bias power-down current, own row (nA) | ≤ 200 | 4.1 | 6.3 | 0.37 | 5.8 | 87.7 |
 
-With 30 mismatch samples at tt_1v20_27 in the same run, each flash threshold is within
-9.0 mV at 3 sigma (own row flash_threshold, 10 mV), and the input-referred offset of the
-SHA and first MDAC, now cancelled in each OTA's sampling phase, is within −0.35 to
-+0.27 LSB at 3 sigma (own row offset, ±1 LSB). The MDAC comparator, extracted, reads
-−58 mV at 3 sigma against the stretch row comparator_threshold (±37.5 mV): its extracted
-threshold sits about 28 mV low at the typical corner, where the schematic gave +3 mV.
-That is inside the ±75 mV that the 1.5-bit redundancy absorbs, and the cause (the
-layout's asymmetry between the two latch sides) is not fixed yet.
+The stage bench at ss_1v14_85 left no figure in that run: its ngspice log ends at the
+start of the transient, with no error, and no process was left. It was started again by
+hand on the next commit. The figures of the earlier CI run (2026-12-23, 16:32, f7f290f)
+for the rows above that are missing here were: codes 0 to 1 LSB and wake 4.50 µs at every
+corner, active power 0.252 mW, wake common mode 3.0 to 6.9 mV, OTA gain 68.1 to 71.9 dB,
+OTA headroom 51.7 to 74.5 mV, flash_threshold 9.0 mV and offset −0.35 to +0.27 LSB at 3
+sigma (30 samples at tt_1v20_27). A four-level wake run at tt_1v20_27 of the tree after the
+T switch (2026-12-23, 22:26, `make wake`) gave codes 0, wake 4.50 µs, wake common mode 4.2
+mV and 0.256 mW.
 
-In that run the phases bench failed at every corner (its comparator loads still carried
-the old cell's parameters), logic_cells stopped on a clock edge at tt_1v20_27 and
-ff_1v26_m40, and stage stopped on a phase edge at ff_1v26_m40. All three decks were
-mended after the run; the README's next revision takes their figures from the next CI
-run. `make crossings` runs each block's shortest bench at the crossings that the five
-corners leave out; it has not run to its end yet.
+The MDAC comparator's extracted threshold was 33 mV low. Its layout drew the two latch
+sides as shifted copies with different neighbours; it is now drawn as two mirror images
+with shared tracks, and reads −1.7 mV at tt_1v20_27 and −2.7 mV at ss_1v14_m40. With 10
+mismatch samples at tt_1v20_27 the stretch row comparator_threshold read −21.5 mV at 3
+sigma (±37.5 mV), and flash_threshold 7.4 mV (runs of 2026-12-23 on the helper branch
+before the merge, doc/notes/layout.rst).
 
-The first MDAC stage is drawn (`make layout`, pictured below) and passes the kit's DRC
-and LVS in `signoff/mdac.toml`, but its extracted netlist is not used yet: the extracted
-OTA fails the converter's operating point, and the stage's summing nodes couple 4.5 fF
-to their own outputs, a 2 % gain error. doc/notes/layout.rst has the details. The
-real-number model and the logic flow are not built yet. Every open item is in
+The first MDAC stage is drawn (`make layout`, pictured below) and passes the kit's DRC and
+LVS in `signoff/mdac.toml`, which simulates the stage extracted at every corner. The
+top-plate switches are T switches, which took the summing-node coupling to the own output
+from 4.5 fF to 0.5 fF. The converter's benches still simulate the MDAC and OTA from their
+schematics: the extracted OTA fails the converter's power-down operating point at
+tt_1v20_27, and one extracted stage takes about 23 minutes to simulate. The flash's kick
+into MDAC6's CMFB (loop_output_cm) has four recorded attempts in doc/notes/flash_kick.rst.
+The real-number model and the logic flow are not built yet. Every open item is in
 `signoff/pending`, which CI prints.
 
 ![The drawn first MDAC stage](doc/mdac_layout.png)
@@ -149,6 +153,11 @@ run at ss_1v14_m40 (stopped at 1.1 µs, operating point included) took 55 s alon
 | comparator (one sample) | about 1.5 minutes |
 | offset (one sample) | under 1 minute |
 | make wake (4 levels) | 7 to 9 minutes |
+
+In the CI run of 2026-12-23 at 22:52, where `signoff/mdac.toml` ran its five extracted
+stages beside the polstep benches, the mdac configuration's spec check took 47 minutes
+(2803 s) and each staircase had used over 48 minutes of CPU by 00:04, so the whole of
+`.ci/run` takes well over an hour and misses the 30-minute budget.
 
 The staircase misses its 12-minute target: `set xtrtol=7`, which had made it 0.61 times
 faster, stops the transient on clock edges once the power-down state is defined (see
