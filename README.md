@@ -103,7 +103,7 @@ The tests (measurement code, and the correction logic in Icarus):
 make test
 ```
 
-`.ci/run` installs, builds, runs `make test` and then `signoff run signoff/polstep.toml`.
+`.ci/run` installs, builds, runs `make test` and then `signoff run` on `signoff/mdac.toml` and `signoff/polstep.toml` side by side.
 
 Other targets: `make tables` (gm/ID tables), `make size BLOCK=ota`, `make stage
 CORNER=ss_1v14_85`, `make wake CORNER=ff_1v26_m40` (the staircase deck with four levels,
