@@ -156,8 +156,11 @@ run at ss_1v14_m40 (stopped at 1.1 µs, operating point included) took 55 s alon
 
 In the CI run of 2026-12-23 at 22:52, where `signoff/mdac.toml` ran its five extracted
 stages beside the polstep benches, the mdac configuration's spec check took 47 minutes
-(2803 s) and each staircase had used over 48 minutes of CPU by 00:04, so the whole of
-`.ci/run` takes well over an hour and misses the 30-minute budget.
+(2803 s) and each staircase had used 55 minutes of CPU 80 minutes after the start. The
+MDAC's T switches slowed the converter's simulation about threefold: the four-level
+`make wake` at tt_1v20_27 took 24 minutes, against 7 to 9 before. The staircase's
+time-out is now 150 minutes, the whole of `.ci/run` takes well over an hour, and the
+30-minute budget is missed.
 
 The staircase misses its 12-minute target: `set xtrtol=7`, which had made it 0.61 times
 faster, stops the transient on clock edges once the power-down state is defined (see
