@@ -158,7 +158,7 @@ In the CI run of 2026-12-23 at 22:52, where `signoff/mdac.toml` ran its five ext
 stages beside the polstep benches, the mdac configuration's spec check took 47 minutes
 (2803 s) and each staircase had used 55 minutes of CPU 80 minutes after the start. The
 MDAC's T switches slowed the converter's simulation about threefold: the four-level
-`make wake` at tt_1v20_27 took 24 minutes, against 7 to 9 before. The staircase's
+`make wake` at tt_1v20_27 took 24 minutes with other benches running, against 7 to 9 in CI before. The staircase's
 time-out is now 150 minutes, the whole of `.ci/run` takes well over an hour, and the
 30-minute budget is missed.
 
