@@ -27,8 +27,8 @@ the flash).
 
 The figures below are from the CI run of 2026-12-23 started at 22:52 on a clean clone of
 df1b1e1 (`.ci/run`, signoff 1.6c). That run was still going when this revision was
-written: the staircase, headroom, phases, logic_cells and offset benches and the mismatch
-samples had not finished, so their rows are not given here, and the run's verdict is not
+written: the staircase at ss_1v14_m40, the headroom, phases, logic_cells and offset
+benches and the mismatch samples had not finished, so their rows are not given here, and the run's verdict is not
 known. Its polstep part will fail on bias_startup at ss_1v14_m40 (1.07 µs against 1 µs),
 which came from the OTA's preset clamps of that revision. The clamps were taken out
 afterwards (0.79 µs with the same bench, run by hand on the next commit), so the loop,
@@ -38,6 +38,10 @@ every other block from its schematic, except in the `settling_extracted` row.
 
 | Row | Limit | tt_1v20_27 | ss_1v14_85 | ss_1v14_m40 | ff_1v26_m40 | ff_1v26_85 |
 |---|---|---|---|---|---|---|
+| codes_typical, codes (LSB) | ≤ 1 | 0 | 0 | none (see below) | 0 | 0 |
+| wake (µs) | ≤ 5 | 4.50 | 4.50 | none | 4.50 | 4.50 |
+| active_power (mW) | ≤ 2.5 at tt | 0.256 | | | | |
+| wake common mode, own row (mV) | ≤ 10 | 4.1 | 5.4 | none | 3.4 | 6.2 |
 | settling_extracted, extracted MDAC stage (LSB at 220 ns) | ≤ 0.25 | 0.078 | 0.194 | 0.072 | 0.050 | 0.229 |
 | stage_residue, own row (LSB) | ≤ 1 | 0.18 | none (see below) | 0.27 | 0.03 | 0.06 |
 | powerdown_current (µA) | ≤ 2 | 0.090 | 0.103 | 0.026 | 0.159 | 1.72 |
@@ -48,9 +52,12 @@ every other block from its schematic, except in the `settling_extracted` row.
 | loop step overshoot, own row (%) | ≤ 8.7 | 2.3 | 1.2 | 9.9 (missed) | 3.9 | 2.1 |
 | bias power-down current, own row (nA) | ≤ 200 | 4.1 | 6.3 | 0.37 | 5.8 | 87.7 |
 
+The staircases at the four other corners took 82 to 87 minutes each; the one at
+ss_1v14_m40 was still running at 00:20, close to its 90-minute time-out of that revision.
 The stage bench at ss_1v14_85 left no figure in that run: its ngspice log ends at the
-start of the transient, with no error, and no process was left. It was started again by
-hand on the next commit. The figures of the earlier CI run (2026-12-23, 16:32, f7f290f)
+start of the transient, with no error, and no process was left. Run again by hand on
+the final tree (2026-12-23, 00:12), it gave a settling error of 0.0014 LSB and a
+stage_residue of 0.41 LSB. The figures of the earlier CI run (2026-12-23, 16:32, f7f290f)
 for the rows above that are missing here were: codes 0 to 1 LSB and wake 4.50 µs at every
 corner, active power 0.252 mW, wake common mode 3.0 to 6.9 mV, OTA gain 68.1 to 71.9 dB,
 OTA headroom 51.7 to 74.5 mV, flash_threshold 9.0 mV and offset −0.35 to +0.27 LSB at 3
