@@ -56,7 +56,7 @@ The staircases at the four other corners took 82 to 87 minutes each; the one at
 ss_1v14_m40 was still running at 00:20, close to its 90-minute time-out of that revision.
 The stage bench at ss_1v14_85 left no figure in that run: its ngspice log ends at the
 start of the transient, with no error, and no process was left. Run again by hand on
-the final tree (2026-12-23, 00:12), it gave a settling error of 0.0014 LSB and a
+the final tree (2026-12-24, 00:12), it gave a settling error of 0.0014 LSB and a
 stage_residue of 0.41 LSB. The figures of the earlier CI run (2026-12-23, 16:32, f7f290f)
 for the rows above that are missing here were: codes 0 to 1 LSB and wake 4.50 µs at every
 corner, active power 0.252 mW, wake common mode 3.0 to 6.9 mV, OTA gain 68.1 to 71.9 dB,
