@@ -38,10 +38,10 @@ every other block from its schematic, except in the `settling_extracted` row.
 
 | Row | Limit | tt_1v20_27 | ss_1v14_85 | ss_1v14_m40 | ff_1v26_m40 | ff_1v26_85 |
 |---|---|---|---|---|---|---|
-| codes_typical, codes (LSB) | ≤ 1 | 0 | 0 | none (see below) | 0 | 0 |
-| wake (µs) | ≤ 5 | 4.50 | 4.50 | none | 4.50 | 4.50 |
+| codes_typical, codes (LSB) | ≤ 1 | 0 | 0 | 0 | 0 | 0 |
+| wake (µs) | ≤ 5 | 4.50 | 4.50 | 4.50 | 4.50 | 4.50 |
 | active_power (mW) | ≤ 2.5 at tt | 0.256 | | | | |
-| wake common mode, own row (mV) | ≤ 10 | 4.1 | 5.4 | none | 3.4 | 6.2 |
+| wake common mode, own row (mV) | ≤ 10 | 4.1 | 5.4 | 10.2 (missed) | 3.4 | 6.2 |
 | settling_extracted, extracted MDAC stage (LSB at 220 ns) | ≤ 0.25 | 0.078 | 0.194 | 0.072 | 0.050 | 0.229 |
 | stage_residue, own row (LSB) | ≤ 1 | 0.18 | none (see below) | 0.27 | 0.03 | 0.06 |
 | powerdown_current (µA) | ≤ 2 | 0.090 | 0.103 | 0.026 | 0.159 | 1.72 |
@@ -52,8 +52,8 @@ every other block from its schematic, except in the `settling_extracted` row.
 | loop step overshoot, own row (%) | ≤ 8.7 | 2.3 | 1.2 | 9.9 (missed) | 3.9 | 2.1 |
 | bias power-down current, own row (nA) | ≤ 200 | 4.1 | 6.3 | 0.37 | 5.8 | 87.7 |
 
-The staircases at the four other corners took 82 to 87 minutes each; the one at
-ss_1v14_m40 was still running at 00:20, close to its 90-minute time-out of that revision.
+The staircases took 82 to 89 minutes each, close to the 90-minute time-out of that
+revision.
 The stage bench at ss_1v14_85 left no figure in that run: its ngspice log ends at the
 start of the transient, with no error, and no process was left. Run again by hand on
 the final tree (2026-12-24, 00:12), it gave a settling error of 0.0014 LSB and a
