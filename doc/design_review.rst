@@ -192,7 +192,7 @@ Findings of the first circuit's review
        slew injector, which let go 145 mV high, is gone, the preset switches are wider,
        and vcmi is retired (doc/notes/bias.rst).
      - ``startup`` in CI (rows bias_startup and bias_vcmref_startup); ``staircase``
-       (row wake_common_mode, still open).
+       (row wake_common_mode, met at all five corners in the CI run of 244e707).
    * - C6
      - high
      - The settling reference was a twin that shared every static fault, and the SHA's
