@@ -124,6 +124,59 @@ The step check bounds the overshoot at 8.7 %, which is what a two-pole loop with
 overstates the damping, as it does in the sampling loops, where a third pole (the switch)
 adds ringing at the same margin.
 
+Overshoot with the T switches
+-----------------------------
+
+The MDAC's top-plate switch is now a T switch (two 16u/32u halves and a 1u/2u pull of the
+middle node to vcm), while the loop bench still draws one 8u/16u switch in the MDAC. On a
+branch, the loop bench was given the T switch as drawn. At ss_1v14_m40 the SHA's tracking
+loop then overshot by 10.4 % at 62.6° and MDAC1's sampling loop by 8.8 % at 67.9°. The
+switch resistance R and the top-plate node add a pole at 1 / (R Cser), where Cser is the
+output load in series with the top-plate capacitance. These were tried at ss_1v14_m40 on
+the sampling loops (reduced bench):
+
+======================================  ===============  ===============
+Change                                  SHA tracking     MDAC1 sampling
+======================================  ===============  ===============
+none (SHA with one 8u/16u switch)       62.6°, 10.4 %    68.4°, 8.5 %
+SHA with one 16u/32u switch             67.1°, 6.9 %     68.4°, 8.4 %
+SHA T switch, 16u/32u halves            62.9°, 9.0 %     68.4°, 8.4 %
+SHA T switch, 32u/64u halves            72.0°, 2.5 %     68.5°, 8.4 %
+======================================  ===============  ===============
+
+With the SHA's 32u/64u T switch in place, the OTA's output load was changed next (150 and
+600 fF from the reduced bench, 300 fF from the whole bench):
+
+=================  ===============  ===============  ===============
+Output capacitor   MDAC1 sampling   MDAC6 amplify    SHA hold
+=================  ===============  ===============  ===============
+150 fF             65.7°, 9.7 %     63.7°, 5.3 %     75.8°, 5.1 %
+300 fF             67.9°, 8.8 %     67.4°, 2.6 %     77.0°, 3.1 %
+600 fF             70.0°, 5.6 %     72.6°, 0.0 %     78.7°, 0.0 %
+=================  ===============  ===============  ===============
+
+The SHA T switch with 32u/64u halves and 600 fF OTA outputs (20.1 µm plates) was run with
+the whole loop bench at every corner on 2026-12-24, on the current OTA (no power-down
+clamps). Its drawn OTA passed DRC, LVS and extraction (area 10230 µm²).
+
+=============  ==========  =========  ==========  ===========
+Corner         margin      CM margin  overshoot   output CM
+=============  ==========  =========  ==========  ===========
+tt_1v20_27     75.7°       85.6°      0.0 %       9.8 mV
+ss_1v14_85     75.6°       86.1°      0.0 %       13.0 mV
+ss_1v14_m40    66.5°       84.8°      7.6 %       16.2 mV
+ff_1v26_85     75.8°       85.0°      0.0 %       14.0 mV
+ff_1v26_m40    none        none       none        none
+=============  ==========  =========  ==========  ===========
+
+At ff_1v26_m40 the transient ran, but the operating point in the final state (holds at
+their end values) failed gmin and source stepping, and the transient operating point that
+followed had not finished when the bench's 30-minute limit ended it. The same bench with
+the earlier OTA, which had three weak preset clamps, converged there (0.4 %, 10.2 mV). A
+bench that cannot print its phase margins at one corner cannot sign the rows off, so the
+change was not taken into the design, and loop_step_overshoot stays open. The
+extracted stage and the staircase were not run with it.
+
 Floating nodes in power-down
 ----------------------------
 

@@ -163,12 +163,35 @@ run at ss_1v14_m40 (stopped at 1.1 µs, operating point included) took 55 s alon
 
 In the CI run of 2026-12-23 at 22:52, where `signoff/mdac.toml` ran its five extracted
 stages beside the polstep benches, the mdac configuration's spec check took 47 minutes
-(2803 s) and each staircase had used 55 minutes of CPU 80 minutes after the start. The
-MDAC's T switches slowed the converter's simulation about threefold: the four-level
-`make wake` at tt_1v20_27 took 24 minutes with other benches running, against 7 to 9 in CI before. The staircase's
-time-out is now 150 minutes, the whole of `.ci/run` takes well over an hour, and the
-30-minute budget is missed.
+(2803 s) and each staircase 82 to 89 minutes. The CI run of 244e707 (after the stop of
+2026-12-24) took 100 minutes (5977 s), and its polstep spec check 5928 s.
 
-The staircase misses its 12-minute target: `set xtrtol=7`, which had made it 0.61 times
-faster, stops the transient on clock edges once the power-down state is defined (see
-doc/notes/whole_adc_operating_point.rst), so trtol stays at 1.
+The MDAC's T switches are not what slowed the converter. On 2026-12-24 (03:00 to 03:20,
+five single-thread runs at once on this 8-core machine) the four-level wake run at
+tt_1v20_27 took:
+
+| Tree | Wall time |
+|---|---|
+| current (T switches) | 1043 s |
+| T switches without the 1u/2u middle-node pulls | 1033 s |
+| one 8u/16u top-plate switch, as before the T switch | 1014 s |
+| comparator from its schematic instead of its extracted layout | 878 s |
+| f7f290f, the tree of the 16:32 CI run | 937 s |
+
+All gave codes 0 and wake 4.50 µs. The 7 to 9 minutes of the 16:32 CI run were not
+reproduced on this machine for any tree. A profile of the same run stopped at 3.5 µs
+(`rusage all`) spent 404 of 446 s in device evaluation: 40975 Newton iterations at about
+10 ms each, over 12950 time points of which 3011 were rejected. The print step holds the
+step to 1 ns between edges, and the edges add bursts of picosecond steps, so the time
+goes with the simulated time: about 40 to 50 minutes for the 20.8 µs staircase on one
+free core, and 82 to 89 minutes with the extracted stages and the other benches sharing
+the cores.
+
+The extracted stage (`signoff/mdac.toml`, bench stage) took 968 s alone at tt_1v20_27.
+With `.option klu` its operating point failed ("timestep too small"), so the deck keeps
+the default solver.
+
+The staircase therefore misses its 12-minute target, and `.ci/run` its 30 minutes. The
+only lever left is a longer step between edges: `set xtrtol=7`, which had made the run
+0.61 times faster, and a longer print step both stop the transient on clock and phase
+edges (doc/notes/whole_adc_operating_point.rst), so trtol stays at 1.
