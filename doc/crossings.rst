@@ -10,7 +10,7 @@ ff_1v26_85 with wcs.
 Second run, 2026-12-24
 ----------------------
 
-Run on commit c55cc2a (branch h6, clean tree) after ``make logic && make layout``, so the
+Run on commit c55cc2a (clean tree) after ``make logic && make layout``, so the
 comparator is simulated from its extracted layout (C only) and everything else from its
 schematic, the OTA included. Started at 03:06:17 UTC, last run ended at 04:14:08 UTC, on a
 shared machine (load 6 to 9 on 8 cores from other work) with at most three ngspice processes
