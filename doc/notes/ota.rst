@@ -157,25 +157,28 @@ Output capacitor   MDAC1 sampling   MDAC6 amplify    SHA hold
 
 The SHA T switch with 32u/64u halves and 600 fF OTA outputs (20.1 µm plates) was run with
 the whole loop bench at every corner on 2026-12-24, on the current OTA (no power-down
-clamps). Its drawn OTA passed DRC, LVS and extraction (area 10230 µm²).
+clamps). Its drawn OTA passed DRC, LVS and extraction (area 10230 µm², from 9275). At
+ff_1v26_m40 the loop deck's final operating point first failed, with gmin and source
+stepping, until the summing nodes and Cs bottom plates held for the first operating point
+also took their end values (they had stayed at 0.6 V through 10 GΩ). The bench then gave:
 
 =============  ==========  =========  ==========  ===========
 Corner         margin      CM margin  overshoot   output CM
 =============  ==========  =========  ==========  ===========
 tt_1v20_27     75.7°       85.6°      0.0 %       9.8 mV
-ss_1v14_85     75.6°       86.1°      0.0 %       13.0 mV
+ss_1v14_85     75.6°       86.1°      0.0 %       12.9 mV
 ss_1v14_m40    66.5°       84.8°      7.6 %       16.2 mV
+ff_1v26_m40    74.3°       85.3°      0.3 %       12.0 mV
 ff_1v26_85     75.8°       85.0°      0.0 %       14.0 mV
-ff_1v26_m40    none        none       none        none
 =============  ==========  =========  ==========  ===========
 
-At ff_1v26_m40 the transient ran, but the operating point in the final state (holds at
-their end values) failed gmin and source stepping, and the transient operating point that
-followed had not finished when the bench's 30-minute limit ended it. The same bench with
-the earlier OTA, which had three weak preset clamps, converged there (0.4 %, 10.2 mV). A
-bench that cannot print its phase margins at one corner cannot sign the rows off, so the
-change was not taken into the design, and loop_step_overshoot stays open. The
-extracted stage and the staircase were not run with it.
+The extracted stage (``signoff/mdac.toml``) then missed settling_extracted badly: 0.159 LSB
+at tt_1v20_27, 0.668 at ss_1v14_85 and 0.765 at ff_1v26_85 against 0.25, where the current
+design gives 0.078, 0.194 and 0.229 (CI run of 2026-12-23, 22:52). The cold corners were
+stopped unfinished. The cause was not looked for. So the change was not taken into the
+design, and loop_step_overshoot stays open. The loop bench also keeps its single 8u/16u
+MDAC switch, because its T-switch version has been run only with the rejected SHA and
+load.
 
 Floating nodes in power-down
 ----------------------------

@@ -153,3 +153,76 @@ step at most 0.25 ns    7        1 ns      to 2.2 µs, 10267 points
 
 The last row took 1.7 times the time points of the trtol 1 run over the same 2.2 µs, so
 a shorter maximum step is no way round the stop either.
+
+
+Breakpoints after the clk edges (2026-12-24)
+--------------------------------------------
+
+On the current tree ``set xtrtol=7`` no longer stops at 0.6 to 1.6 µs at ss_1v14_m40. It
+stops at 2.6106 µs, at the start of p1 10.6 ns after the rising clk edge at 2.6 µs. The
+solver came to that instant with a 0.69 ns step from 2.6099 µs, and every retry failed
+down to 1.25e-21 s.
+
+The OSDI load routine in the ngspice sources evaluates the models at the last Newton
+iterate in every mode, while the built-in devices predict their terminal voltages from
+the accepted points when a step is retried. After a failed attempt, the PSP and r3_cmc
+devices therefore restart from the failed solution. We could not show that this solution
+holds NaN: with ``set ngdebug`` the gmin stepping of the operating point already prints
+ngspice's ten NaN warnings (all at vdd) and the later ones are suppressed, and a copy
+paused at 2.605 µs with ``stop when`` and resumed with ngdebug set took a different step
+sequence and ran past the phase start. That second run does show how narrow the margin
+is, since a 0.67 ns step from 2.6101 µs across the same phase start was accepted.
+
+A copy of the deck placed breakpoints 3 to 18 ns after every clk edge, 1 ns apart, from
+four idle pulse sources. After a breakpoint ngspice restarts the step at a tenth of the
+interval to the next one, so every phase start is crossed with a step of 1 ns or less,
+while xtrtol = 7 and a 5 ns maximum step apply in the rest of each half period. The
+window holds the main-phase end (about 6 ns) and the next phase start (10.6 ns) at
+ss_1v14_m40, and both come earlier at the faster corners.
+
+Four-level wake runs with the d_cosim logic, one thread each, on a machine that ran eight
+to ten ngspice jobs (CPU time from ``time``, wall time where no CPU time was taken):
+
+=====================================  ===========  ===================================  =========
+deck                                   corner       result                               time
+=====================================  ===========  ===================================  =========
+trtol 1, 1 ns                          ss_1v14_m40  codes exact, 6.133 mV, 20654 points  1108 s
+trtol 1, 1 ns (``make wake``)          tt_1v20_27   codes exact, 3.068 mV, 20115 points  18.8 min
+xtrtol 7, 1 ns, to 2.5 µs              ss_1v14_m40  to 2.5 µs, 4576 points               228 s
+xtrtol 7, 1 ns, trap, to 2.5 µs        ss_1v14_m40  to 2.5 µs, 3913 points               238 s
+xtrtol 7, 5 ns, to 2.5 µs              ss_1v14_m40  to 2.5 µs, 2958 points               196 s
+xtrtol 7, 1 ns                         ss_1v14_m40  stop at 2.6106 µs                    261 s
+xtrtol 7, 1 ns, trap                   ss_1v14_m40  stop at 2.6111 µs                    230 s
+xtrtol 7, 1 ns, ngdebug                ss_1v14_m40  stop at 2.6106 µs                    270 s
+xtrtol 7, 1 ns, paused at 2.605 µs     ss_1v14_m40  past the stop to 2.62 µs             251 s
+xtrtol 7, 1 ns, 10 fF at gap outputs   ss_1v14_m40  stop at 1.1110 µs                    140 s
+breakpoints, xtrtol 7, 5 ns            ss_1v14_m40  codes exact, 6.064 mV, 10294 points  605 s
+same (``make wake``)                   ss_1v14_m40  codes exact, 6.064 mV                  10.8 min
+same, 10 fF at gap outputs, to 3.2 µs  ss_1v14_m40  to 3.2 µs                            359 s
+breakpoints, xtrtol 7, 5 ns            tt_1v20_27   codes exact, 3.071 mV, 9982 points   583 s
+=====================================  ===========  ===================================  =========
+
+The trap runs had a second ``.option method=trap`` after the global ``method=gear``. It
+took effect, as the number of points and the time of the stop changed, but trap stopped
+on the same phase start. With the breakpoints the wake run gives the same codes in 0.55
+of the CPU time at ss_1v14_m40 and 0.56 of the wall time at tt_1v20_27, with half the
+time points. The output common-mode figure moves by 0.07 mV at ss_1v14_m40 and 0.003 mV
+at tt_1v20_27.
+
+The copy with 10 fF on the outputs of the gap and lead inverters (highlate, lowlate,
+late1, late2) stopped earlier, at the p1 start after the rising clk edge at 1.1 µs, so a
+slower edge there does not help, and the clock generator was left as it is. With the
+breakpoints the same copy ran past that edge to 3.2 µs. Values of ``maxord``,
+``chgtol``, ``abstol`` and ``vntol`` have not been run for lack of time.
+
+In the breakpoint run 80 % of the points after the release still fall within 25 ns of a
+clk edge, at about 400 points a half period, so step control alone will not bring the
+32-level staircase to 12 minutes. Scaled from the wake run it should take roughly 20 to
+30 minutes at ss_1v14_m40, depending on the machine's load.
+
+The 32-level staircase with the breakpoints was then started at all five corners
+(2026-12-24, 04:14, on a tree that also had a wider SHA T switch and 600 fF OTA outputs).
+At ff_1v26_85 it stopped with "timestep too small" at 5.3503 µs, 0.3 ns after the rising
+clk edge at 5.35 µs, which is a source breakpoint already, so the short step did not save
+it there. The other four were stopped unfinished after 23 minutes, when that tree was
+dropped. So the breakpoints are not in the deck, and trtol stays at 1.

@@ -194,4 +194,7 @@ the default solver.
 The staircase therefore misses its 12-minute target, and `.ci/run` its 30 minutes. The
 only lever left is a longer step between edges: `set xtrtol=7`, which had made the run
 0.61 times faster, and a longer print step both stop the transient on clock and phase
-edges (doc/notes/whole_adc_operating_point.rst), so trtol stays at 1.
+edges (doc/notes/whole_adc_operating_point.rst). Breakpoints every 1 ns from 3 to 18 ns
+after each clk edge carried the four-level wake run through with xtrtol 7 and a 5 ns
+maximum step in 0.55 of its time, but the 32-level staircase with them stopped on a clk
+edge at ff_1v26_85 (same notes, "Breakpoints after the clk edges"), so trtol stays at 1.
