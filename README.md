@@ -25,45 +25,38 @@ the flash).
 
 ## Results
 
-The figures below are from the CI run of 2026-12-23 started at 22:52 on a clean clone of
-df1b1e1 (`.ci/run`, signoff 1.6c). That run was still going when this revision was
-written: the staircase at ss_1v14_m40, the headroom, phases, logic_cells and offset
-benches and the mismatch samples had not finished, so their rows are not given here, and the run's verdict is not
-known. Its polstep part will fail on bias_startup at ss_1v14_m40 (1.07 µs against 1 µs),
-which came from the OTA's preset clamps of that revision. The clamps were taken out
-afterwards (0.79 µs with the same bench, run by hand on the next commit), so the loop,
-stage and extracted-stage figures below describe an OTA with three more small devices than
-the one in the tree. The comparator is simulated from its extracted layout (C only) and
-every other block from its schematic, except in the `settling_extracted` row.
+The figures below are from a clean-clone `.ci/run` of 5baa394 started on 2026-12-24 at
+04:37 (signoff 1.6c). The comparator is simulated from its extracted layout (C only) and
+every other block from its schematic, except in the `settling_extracted` row, which
+simulates the drawn MDAC stage extracted.
 
 | Row | Limit | tt_1v20_27 | ss_1v14_85 | ss_1v14_m40 | ff_1v26_m40 | ff_1v26_85 |
 |---|---|---|---|---|---|---|
 | codes_typical, codes (LSB) | ≤ 1 | 0 | 0 | 0 | 0 | 0 |
 | wake (µs) | ≤ 5 | 4.50 | 4.50 | 4.50 | 4.50 | 4.50 |
 | active_power (mW) | ≤ 2.5 at tt | 0.256 | | | | |
-| wake common mode, own row (mV) | ≤ 10 | 4.1 | 5.4 | 10.2 (missed) | 3.4 | 6.2 |
-| settling_extracted, extracted MDAC stage (LSB at 220 ns) | ≤ 0.25 | 0.078 | 0.194 | 0.072 | 0.050 | 0.229 |
-| stage_residue, own row (LSB) | ≤ 1 | 0.18 | none (see below) | 0.27 | 0.03 | 0.06 |
-| powerdown_current (µA) | ≤ 2 | 0.090 | 0.103 | 0.026 | 0.159 | 1.72 |
-| loop_phase_margin (°) | ≥ 60 | 68.4 | 70.4 | 63.0 | 66.0 | 67.6 |
+| wake common mode, own row (mV) | ≤ 10 | 3.1 | 3.2 | 6.1 | 3.7 | 5.6 |
+| settling_extracted, extracted MDAC stage (LSB at 220 ns) | ≤ 0.25 | 0.089 | 0.206 | 0.099 | 0.060 | 0.236 |
+| settling, schematic stage (LSB) | ≤ 0.25 | 0.0085 | 0.0014 | 0.00001 | 0.011 | 0.0097 |
+| stage_residue, own row (LSB) | ≤ 1 | 0.19 | 0.41 | 0.26 | 0.03 | 0.06 |
+| powerdown_current (µA) | ≤ 2 | 0.059 | 0.089 | 0.022 | 0.070 | 1.50 |
+| loop_phase_margin (°) | ≥ 60 | 68.4 | 70.4 | 63.2 | 66.0 | 67.6 |
 | cm_loop_phase_margin (°) | ≥ 45 | 86.4 | 86.5 | 86.1 | 86.1 | 86.2 |
-| bias_startup (µs) | ≤ 1 | 0.59 | 0.85 | 1.07 (0.79 without the clamps) | 0.49 | 0.74 |
-| loop output CM, own row (mV) | ≤ 10 | 9.7 | 13.9 (missed) | 20.8 (missed) | 10.8 (missed) | 13.7 (missed) |
-| loop step overshoot, own row (%) | ≤ 8.7 | 2.3 | 1.2 | 9.9 (missed) | 3.9 | 2.1 |
-| bias power-down current, own row (nA) | ≤ 200 | 4.1 | 6.3 | 0.37 | 5.8 | 87.7 |
+| bias_startup (µs) | ≤ 1 | 0.58 | 0.83 | 0.79 | 0.42 | 0.72 |
+| loop output CM, own row (mV) | ≤ 10 | 11.8 (missed) | 12.8 (missed) | 17.2 (missed) | 12.9 (missed) | 14.7 (missed) |
+| loop step overshoot, own row (%) | ≤ 8.7 | 2.3 | 1.2 | 9.8 (missed) | 3.9 | 2.1 |
+| ota_gain, own row (dB) | ≥ 66 | 70.5 | 68.1 | 70.1 | 71.9 | 70.2 |
+| ota_headroom, own row (mV) | ≥ 50 | 70.2 | 51.7 | 74.5 | 65.0 | 61.0 |
+| bias power-down current, own row (nA) | ≤ 200 | 3.6 | 5.8 | 1.1 | 2.1 | 83.9 |
 
-The staircases took 82 to 89 minutes each, close to the 90-minute time-out of that
-revision.
-The stage bench at ss_1v14_85 left no figure in that run: its ngspice log ends at the
-start of the transient, with no error, and no process was left. Run again by hand on
-the final tree (2026-12-24, 00:12), it gave a settling error of 0.0014 LSB and a
-stage_residue of 0.41 LSB. The figures of the earlier CI run (2026-12-23, 16:32, f7f290f)
-for the rows above that are missing here were: codes 0 to 1 LSB and wake 4.50 µs at every
-corner, active power 0.252 mW, wake common mode 3.0 to 6.9 mV, OTA gain 68.1 to 71.9 dB,
-OTA headroom 51.7 to 74.5 mV, flash_threshold 9.0 mV and offset −0.35 to +0.27 LSB at 3
-sigma (30 samples at tt_1v20_27). A four-level wake run at tt_1v20_27 of the tree after the
-T switch (2026-12-23, 22:26, `make wake`) gave codes 0, wake 4.50 µs, wake common mode 4.2
-mV and 0.256 mW.
+The staircases took about 80 minutes each with every other bench sharing the cores, and
+the extracted stages 63 minutes in all (the mdac configuration's spec check, 3788 s). The
+loop bench draws the MDAC's top-plate switch as one 8u/16u switch, while the MDAC has a T
+switch (doc/notes/ota.rst, "Overshoot with the T switches").
+
+In the same run, with 30 mismatch samples at tt_1v20_27, the MDAC comparator's extracted
+threshold read −20.0 to +18.1 mV at 3 sigma (stretch row comparator_threshold, ±37.5 mV),
+flash_threshold 9.1 mV (10 mV) and the SHA and MDAC1 offset −0.36 to +0.32 LSB (1 LSB).
 
 The MDAC comparator's extracted threshold was 33 mV low. Its layout drew the two latch
 sides as shifted copies with different neighbours; it is now drawn as two mirror images
@@ -147,19 +140,24 @@ rows. The drawn MDAC stage has its own configuration, `signoff/mdac.toml` (kind 
 
 ## Run times
 
-Wall-clock times from the CI run of 2026-12-23 at 16:32 (8 cores shared by every bench,
-one ngspice thread each). The whole of `.ci/run` took 42 minutes. A two-cycle whole-ADC
-run at ss_1v14_m40 (stopped at 1.1 µs, operating point included) took 55 s alone.
+Wall-clock times from the clean-clone `.ci/run` of 5baa394 started on 2026-12-24 at 04:37
+(8 cores shared by every bench, one ngspice thread each, the two configurations side by
+side). The whole of `.ci/run` took 111 minutes (842 CPU-minutes). A two-cycle whole-ADC
+run at ss_1v14_m40 (stopped at 1.1 µs, operating point included) took 55 s alone on
+2026-12-23.
 
-| Bench | Time in that run |
+| Bench | Time of each run in that CI run |
 |---|---|
-| staircase (32 levels, each corner) | 27 to 29 minutes, five at once; 21 to 27 minutes three at once |
-| powerdown | about 2 minutes |
-| stage | about 3 minutes |
-| loop | about 3 minutes |
-| comparator (one sample) | about 1.5 minutes |
-| offset (one sample) | under 1 minute |
-| make wake (4 levels) | 7 to 9 minutes |
+| staircase (32 levels, five corners) | 75 to 84 minutes |
+| stage, extracted (mdac configuration, five corners) | 26 to 31 minutes; 63 minutes at ss_1v14_m40 |
+| stage, schematic (five corners) | 13 to 16 minutes |
+| logic_cells (five corners) | 12 to 13 minutes |
+| loop (five corners) | 5 to 9 minutes |
+| comparator (30 mismatch samples at tt_1v20_27) | 4 to 7 minutes each |
+| offset (30 mismatch samples at tt_1v20_27) | 2 to 4 minutes each |
+| powerdown (five corners) | 4 to 16 minutes |
+| phases (five corners) | about 2 minutes |
+| startup, headroom (five corners) | under 1 minute |
 
 In the CI run of 2026-12-23 at 22:52, where `signoff/mdac.toml` ran its five extracted
 stages beside the polstep benches, the mdac configuration's spec check took 47 minutes
