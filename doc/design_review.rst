@@ -170,9 +170,12 @@ Findings of the first circuit's review
      - ``.option klu`` in the whole-ADC decks and a short powerdown deck. ``set
        xtrtol=7`` made the staircase stop on clock edges with the defined power-down
        state, and no circuit or bench cause was found for those stops (the operating-point
-       notes, "Run time of the staircase"), so trtol stays at 1. The staircase takes 21 to
-       59 minutes a corner, depending on the machine's load, so the 12-minute target and
-       the 30-minute CI are still missed. CI runs its two configurations side by side.
+       notes, "Run time of the staircase"). Breakpoints after each clk edge carried the
+       four-level wake run with xtrtol 7, but the 32-level staircase then stopped on a
+       clk edge at ff_1v26_85, so trtol stays at 1. The staircase takes 75 to 84 minutes
+       a corner in CI and ``.ci/run`` 111 minutes (CI run of 5baa394), so the 12-minute
+       target and the 30-minute CI are still missed. CI runs its two configurations side
+       by side.
      - README, "Run times".
    * - C3
      - high
