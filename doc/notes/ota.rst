@@ -133,7 +133,7 @@ branch, the loop bench was given the T switch as drawn. At ss_1v14_m40 the SHA's
 loop then overshot by 10.4 % at 62.6° and MDAC1's sampling loop by 8.8 % at 67.9°. The
 switch resistance R and the top-plate node add a pole at 1 / (R Cser), where Cser is the
 output load in series with the top-plate capacitance. These were tried at ss_1v14_m40 on
-the sampling loops (reduced bench):
+the sampling loops (reduced bench, runs of 2026-12-23 on that branch):
 
 ======================================  ===============  ===============
 Change                                  SHA tracking     MDAC1 sampling
@@ -160,7 +160,8 @@ the whole loop bench at every corner on 2026-12-24, on the current OTA (no power
 clamps). Its drawn OTA passed DRC, LVS and extraction (area 10230 µm², from 9275). At
 ff_1v26_m40 the loop deck's final operating point first failed, with gmin and source
 stepping, until the summing nodes and Cs bottom plates held for the first operating point
-also took their end values (they had stayed at 0.6 V through 10 GΩ). The bench then gave:
+also took their end values (they had stayed at 0.6 V through 10 GΩ). The bench then gave
+(``signoff sim`` of the loop bench at five corners, 2026-12-24, 04:10 to 04:27):
 
 =============  ==========  =========  ==========  ===========
 Corner         margin      CM margin  overshoot   output CM
@@ -173,7 +174,8 @@ ff_1v26_85     75.8°       85.0°      0.0 %       14.0 mV
 =============  ==========  =========  ==========  ===========
 
 The extracted stage (``signoff/mdac.toml``) then missed settling_extracted badly: 0.159 LSB
-at tt_1v20_27, 0.668 at ss_1v14_85 and 0.765 at ff_1v26_85 against 0.25, where the current
+at tt_1v20_27, 0.668 at ss_1v14_85 and 0.765 at ff_1v26_85 against 0.25 (``signoff sim``
+of the mdac configuration's stage bench, 2026-12-24, 04:10 to 04:36), where the current
 design gives 0.078, 0.194 and 0.229 (CI run of 2026-12-23, 22:52). The cold corners were
 stopped unfinished. The cause was not looked for. So the change was not taken into the
 design, and loop_step_overshoot stays open. The loop bench also keeps its single 8u/16u

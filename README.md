@@ -181,9 +181,10 @@ reproduced on this machine for any tree. A profile of the same run stopped at 3.
 (`rusage all`) spent 404 of 446 s in device evaluation: 40975 Newton iterations at about
 10 ms each, over 12950 time points of which 3011 were rejected. The print step holds the
 step to 1 ns between edges, and the edges add bursts of picosecond steps, so the time
-goes with the simulated time: about 40 to 50 minutes for the 20.8 µs staircase on one
-free core, and 82 to 89 minutes with the extracted stages and the other benches sharing
-the cores.
+goes with the simulated time. Scaled from the wake run (not run alone), the 20.8 µs
+staircase needs about 40 to 50 minutes on a free core; in CI, with the extracted stages
+and the other benches sharing the cores, it took 82 to 89 minutes (22:52 run) and 75 to 84
+minutes (run of 5baa394).
 
 The extracted stage (`signoff/mdac.toml`, bench stage) took 968 s alone at tt_1v20_27.
 With `.option klu` its operating point failed ("timestep too small"), so the deck keeps
