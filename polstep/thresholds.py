@@ -1,0 +1,82 @@
+"""The fifteen comparator thresholds of the converter, for the real-number model."""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "model" / "thresholds.sp"
+
+# deck order of the searched comparators, as the model's parameter names
+NAMES = [f"mdac{stage}_threshold_{side}" for stage in range(1, 7) for side in ("low", "high")]
+NAMES += ["flash_threshold_low", "flash_threshold_mid", "flash_threshold_high"]
+
+# time-out of the whole search, a guard against a hung simulator only
+RUN_LIMIT_S = 900
+
+
+class ThresholdError(RuntimeError):
+    pass
+
+
+def spiceinit():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise ThresholdError(f"no ngspice set-up for the kit at {path}")
+    return path
+
+
+def write_deck(workdir, header, netlist):
+    body = DECK.read_text().splitlines()
+    lines = [body[0], f".include {header}", f".include {netlist}"] + body[1:]
+    deck = workdir / "thresholds.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def parse(log):
+    ends = re.search(r"^bad_ends\s*=\s*(\S+)", log, re.M)
+    if not ends:
+        raise ThresholdError("the search printed no end check")
+    if float(ends.group(1)) != 0:
+        raise ThresholdError(f"{ends.group(1)} comparators decided wrongly at an end of their window")
+
+    rows = re.findall(r"^(\d+)\s+(\S+)\s+(\S+)\s*$", log.split("threshold_mv", 1)[-1], re.M)
+    values = {}
+    for index, threshold, _ in rows:
+        values[int(index)] = float(threshold) * 1e-3
+    if sorted(values) != list(range(len(NAMES))):
+        raise ThresholdError(f"expected {len(NAMES)} thresholds, read {len(values)}")
+    return {name: values[index] for index, name in enumerate(NAMES)}
+
+
+def measure(workdir, header, netlist):
+    """Runs the bisection deck on the cells of `netlist` and returns volts by parameter name."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    shutil.copy(spiceinit(), workdir / ".spiceinit")
+    deck = write_deck(workdir, header, netlist)
+
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=environment,
+                                capture_output=True, text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise ThresholdError(f"the threshold search ran past {RUN_LIMIT_S} s") from None
+    log = result.stdout + result.stderr
+    (workdir / "thresholds.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^(Error|ERROR)", log, re.M):
+        raise ThresholdError(f"ngspice failed on {deck} (exit {result.returncode}), see thresholds.log")
+    return parse(log)
+
+
+if __name__ == "__main__":
+    import sys
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    found = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    for name, value in found.items():
+        print(f"{name}_mv = {value * 1e3:.3f}")
+    sys.exit(0)
