@@ -1,4 +1,4 @@
-powerdown: whole ADC held in power-down with the clock running, logic as standard cells
+powerdown: whole ADC held in power-down with the clock running, logic as routed standard cells
 .include ../spice/tgate.sp
 .include ../spice/comparator.sp
 .include ../spice/ota.sp
@@ -9,7 +9,7 @@ powerdown: whole ADC held in power-down with the clock running, logic as standar
 .include ../spice/flash_comparator.sp
 .include ../spice/flash.sp
 .include ../spice/polstep.sp
-.include ../build/logic/polstep_dec.sp
+.include ../build/logic/polstep_dec_routed.sp
 
 .param period=500n
 

@@ -36,7 +36,11 @@ endef
 
 .PHONY: logic logic-test logic-reset
 
-logic: $(LOGIC_BUILD)/polstep_dec.vvp $(LOGIC_BUILD)/polstep_dec.v $(LOGIC_BUILD)/polstep_dec.sp
+FLOW_BUILD := build/flow
+FLOW_NETLIST := $(FLOW_BUILD)/results/ihp-sg13g2/polstep_dec/base/6_final.v
+
+logic: $(LOGIC_BUILD)/polstep_dec.vvp $(LOGIC_BUILD)/polstep_dec.v $(LOGIC_BUILD)/polstep_dec.sp \
+	$(LOGIC_BUILD)/polstep_dec_routed.sp
 
 # image for d_cosim
 $(LOGIC_BUILD)/polstep_dec.vvp: $(LOGIC_RTL) logic/polstep_dec_cosim.sv
@@ -50,6 +54,17 @@ $(LOGIC_BUILD)/polstep_dec.v: $(LOGIC_RTL) logic/synth.tcl
 # standard-cell subcircuit
 $(LOGIC_BUILD)/polstep_dec.sp: $(LOGIC_BUILD)/polstep_dec.v logic/netlist_spice.py
 	python3 logic/netlist_spice.py --cells $(STDCELL_SPICE) --switched polstep_dec_datapath $< $@
+
+# routed netlist from the stock flow, in the synthesis netlist's port order
+$(LOGIC_BUILD)/polstep_dec_routed.v: $(LOGIC_RTL) logic/flow.sh logic/flow/config.mk logic/flow/polstep_dec.sdc \
+		logic/flow/pre_cts.tcl
+	logic/flow.sh $(FLOW_BUILD)
+	@mkdir -p $(LOGIC_BUILD)
+	cp $(FLOW_NETLIST) $@
+
+$(LOGIC_BUILD)/polstep_dec_routed.sp: $(LOGIC_BUILD)/polstep_dec_routed.v $(LOGIC_BUILD)/polstep_dec.v logic/netlist_spice.py
+	python3 logic/netlist_spice.py --cells $(STDCELL_SPICE) --switched polstep_dec_datapath \
+		--ports-like $(LOGIC_BUILD)/polstep_dec.v $< $@
 
 # testbenches
 $(LOGIC_BUILD)/tests/reset_tb.vvp: $(LOGIC_RTL) tests/logic/reset_tb.sv

@@ -186,6 +186,16 @@ def parse(text, top):
     return modules[top]
 
 
+def reorder_ports(module, reference):
+    """Give the module the port order of the reference, which must have the same ports and widths."""
+    if sorted(module.ports) != sorted(reference.ports):
+        raise NetlistError(f"{module.name}: ports differ from the reference netlist")
+    for port in reference.ports:
+        if module.bits(port) != reference.bits(port):
+            raise NetlistError(f"{module.name}.{port}: width differs from the reference netlist")
+    module.ports = list(reference.ports)
+
+
 def spice_name(bit):
     return re.sub(r"[^A-Za-z0-9_]", "_", bit.replace("[", "_").replace("]", ""))
 
@@ -306,6 +316,8 @@ def main(argv=None):
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--top", default="polstep_dec")
     parser.add_argument("--cells", default=os.path.expandvars(CELL_LIBRARY), help="the kit's SPICE cell library")
+    parser.add_argument("--ports-like", metavar="NETLIST",
+                        help="a netlist whose top module gives the port order (the flow's writer reorders them)")
     parser.add_argument("--switched", action="append", default=[], metavar="MODULE",
                         help=f"a module of the netlist whose VDD is the top's port {SWITCHED_SUPPLY}")
     arguments = parser.parse_args(argv)
@@ -315,6 +327,8 @@ def main(argv=None):
         modules = parse_modules(open(arguments.netlist).read())
         if arguments.top not in modules:
             raise NetlistError(f"no module {arguments.top} in the netlist")
+        if arguments.ports_like:
+            reorder_ports(modules[arguments.top], parse(open(arguments.ports_like).read(), arguments.top))
         text = convert(modules[arguments.top], read_cell_pins(arguments.cells), arguments.netlist,
                        modules, arguments.switched)
     except (NetlistError, OSError, IndexError, ValueError) as error:
