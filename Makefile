@@ -9,6 +9,7 @@ all: logic
 
 include logic/logic.mk
 include tools.mk
+include model.mk
 
 test: logic
 	$(PYTHON) -m pytest tests -q
