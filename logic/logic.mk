@@ -34,7 +34,7 @@ define run_bench
 	fi
 endef
 
-.PHONY: logic logic-test logic-reset
+.PHONY: logic logic-test logic-reset logic-bench
 
 FLOW_BUILD := build/flow
 FLOW_NETLIST := $(FLOW_BUILD)/results/ihp-sg13g2/polstep_dec/base/6_final.v
@@ -73,11 +73,32 @@ $(LOGIC_BUILD)/tests/reset_tb.vvp: $(LOGIC_RTL) tests/logic/reset_tb.sv
 $(LOGIC_BUILD)/tests/dec_tb.vvp: $(LOGIC_RTL) tests/logic/dec_tb.sv
 	$(call icarus,dec_tb,$@,$^)
 
-logic-test: $(LOGIC_BUILD)/tests/reset_tb.vvp $(LOGIC_BUILD)/tests/dec_tb.vvp
+$(LOGIC_BUILD)/tests/model_dec_tb.vvp: rtl/model/polstep_model.sv $(LOGIC_RTL) tests/logic/model_dec_tb.sv
+	$(call icarus,model_dec_tb,$@,$^)
+
+# nominal model parameters, under which the model is ideal
+$(LOGIC_BUILD)/tests/nominal.txt: polstep/model.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) -c "from polstep.model import NOMINAL, write_params; write_params(NOMINAL, '$@')"
+
+logic-test: $(LOGIC_BUILD)/tests/reset_tb.vvp $(LOGIC_BUILD)/tests/dec_tb.vvp \
+		$(LOGIC_BUILD)/tests/model_dec_tb.vvp $(LOGIC_BUILD)/tests/nominal.txt
 	$(call run_bench,$(LOGIC_BUILD)/tests/reset_tb.vvp,reset_unknown = 0)
 	$(call run_bench,$(LOGIC_BUILD)/tests/dec_tb.vvp,failures = 0)
+	$(call run_bench,$(LOGIC_BUILD)/tests/model_dec_tb.vvp +params=nominal.txt +noise=0,failures = 0)
 
-# reset figure for signoff: one line, and a non-zero exit only when the simulation did not run
+# figures for signoff: one line from each bench, and a non-zero exit only when a
+# simulation did not run to its end
+logic-bench: logic-reset
+	$(call icarus,model_dec_tb,$(RESET_DIR)/model_dec_tb.vvp,rtl/model/polstep_model.sv $(LOGIC_RTL) tests/logic/model_dec_tb.sv)
+	@$(PYTHON) -c "from polstep.model import NOMINAL, write_params; write_params(NOMINAL, '$(RESET_DIR)/nominal.txt')"
+	@cd $(RESET_DIR) && vvp -n model_dec_tb.vvp +params=nominal.txt +noise=0 > model_dec_tb.out 2>&1; \
+	if grep -Eq '^(ERROR|FATAL|VVP error)' model_dec_tb.out || ! grep -Eq '^failures = [0-9]+$$' model_dec_tb.out; then \
+		cat model_dec_tb.out >&2; echo "model_dec_tb did not run to its end" >&2; exit 1; \
+	fi; \
+	grep -E '^failures = [0-9]+$$' model_dec_tb.out
+
+# reset figure: one line, and a non-zero exit only when the simulation did not run
 logic-reset:
 	$(call icarus,reset_tb,$(RESET_DIR)/reset_tb.vvp,$(LOGIC_RTL) tests/logic/reset_tb.sv)
 	@cd $(RESET_DIR) && vvp -n reset_tb.vvp > reset_tb.out 2>&1; \
