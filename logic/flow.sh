@@ -20,6 +20,6 @@ grep -q 'adjustment .* 0.3$' "$work/fastroute.tcl"
 # Reports of an earlier run must not be read as this run's
 cd "$work"
 rm -rf results logs reports objects flow.log
-make -f "$flow/Makefile" FLOW_HOME="$flow" WORK_HOME="$work" \
+make -f "$flow/Makefile" FLOW_HOME="$flow" WORK_HOME="$work" NUM_CORES="${FLOW_CORES:-2}" \
   DESIGN_CONFIG="$root/logic/flow/config.mk" LOGIC_ROOT="$root" FLOW_BUILD="$work" \
   > flow.log 2>&1 || { tail -40 flow.log >&2; exit 1; }

@@ -20,7 +20,7 @@ export DONT_BUFFER_PORTS = 1
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-export HOLD_SLACK_MARGIN = 0.2
+export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.2
 
 # Floorplan and placement
@@ -32,6 +32,11 @@ export FASTROUTE_TCL = $(FLOW_BUILD)/fastroute.tcl
 # Liberty's fanout limit of 8 holds on the clock tree too.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+
+# Every cell on the always-on supply leaks in power-down, so the tree is built from
+# small buffers. With the stock list it took 16 buf_4 and 6 buf_8, and the powerdown
+# current at ff_1v26_85 rose from 1.50 to 2.14 uA.
+export CTS_BUF_LIST = sg13g2_buf_2
 
 # Decap cells are left out of the fill.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
