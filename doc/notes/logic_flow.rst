@@ -6,7 +6,7 @@ the folder it is given) as one block on one supply, timed at the slow and fast c
 datapath stays a module of its own (hierarchical synthesis and database), so that
 ``logic/netlist_spice.py`` can put its cells on the switched supply. ``make logic`` turns the
 routed netlist into ``build/logic/polstep_dec_routed.sp``, which the powerdown deck includes.
-One run takes about 2.5 minutes on two cores.
+One run took 1 to 2.5 minutes with eight threads; the script now asks for two (FLOW_CORES).
 
 The stage decisions are launched on both clk edges, so the SDC gives each input the edge
 that starts its valid phase for setup (30 ns) and the edge that ends it for hold (10 ns).
@@ -20,7 +20,7 @@ the converter's netlist instantiates by position.
 Results
 -------
 
-Runs of 2026-12-24 (``signoff sim ... flow`` and ``powerdown --corner ff_1v26_85``):
+Runs of 2026-12-24: ``logic/flow.sh`` with ``logic/flow_figures.py``, and ``signoff sim`` of powerdown at ff_1v26_85.
 
 ========================================= =============================
 Figure                                    Value
