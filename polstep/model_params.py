@@ -1,0 +1,343 @@
+"""Parameters of the real-number model from block runs at one corner and mismatch sample."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+BOLTZMANN = 1.380649e-23
+
+VREF = 0.3
+T_SETTLE = 240e-9
+ANALOG_WAKE = 1.75e-6
+STAGES = 6
+
+# Stand-ins until polstep/thresholds.py measures the comparators
+NOMINAL_THRESHOLDS = {
+    **{f"mdac{k}_threshold_low": -0.075 for k in range(1, STAGES + 1)},
+    **{f"mdac{k}_threshold_high": 0.075 for k in range(1, STAGES + 1)},
+    "flash_threshold_low": -0.15,
+    "flash_threshold_mid": 0.0,
+    "flash_threshold_high": 0.15,
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+RUN_ERRORS = (
+    "timestep too small",
+    "simulation(s) aborted",
+    "doAnalyses",
+    "singular matrix",
+    "no such vector",
+    "Error:",
+    "error:",
+)
+
+
+class FitError(Exception):
+    pass
+
+
+class RunError(Exception):
+    pass
+
+
+# Deck assembly
+
+def subcircuits(text):
+    return set(re.findall(r"^\s*\.subckt\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE))
+
+
+def standard_cells(netlist_text, deck_texts):
+    """Kit standard cells that the decks use and the netlist does not define."""
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    used = set()
+    for text in deck_texts:
+        used |= set(re.findall(r"\b(sg13g2_\w+_\d+)\b", text))
+    missing = used - subcircuits(netlist_text)
+    if not missing:
+        return ""
+    if not library.is_file():
+        raise RunError(f"{library}: no such file, needed for {sorted(missing)}")
+    found = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends[^\n]*", library.read_text(), flags=re.MULTILINE | re.DOTALL):
+        found[match.group(1)] = match.group(0)
+    absent = missing - set(found)
+    if absent:
+        raise RunError(f"standard cells {sorted(absent)} are not in {library}")
+    return "\n".join(found[name] for name in sorted(missing)) + "\n"
+
+
+def assemble(name, workdir, header, netlist):
+    """The deck benches/model/NAME.sp with the sample's header and cells, in workdir."""
+    source = DECKS / f"{name}.sp"
+    lines = source.read_text().splitlines()
+    netlist_text = Path(netlist).read_text()
+    leaves = subcircuits(netlist_text)
+
+    body = []
+    included = []
+    for line in lines[1:]:
+        match = re.match(r"^\s*\.include\s+(\S+)", line, flags=re.IGNORECASE)
+        if match:
+            path = (source.parent / match.group(1)).resolve()
+            if not path.is_file():
+                raise RunError(f"{source}: included {path} does not exist")
+            defined = subcircuits(path.read_text())
+            if defined and defined <= leaves:
+                continue
+            included.append(path.read_text())
+            body.append(f".include {path}")
+        else:
+            body.append(line)
+
+    cells = standard_cells(netlist_text, included + ["\n".join(body)])
+    cells_path = Path(workdir) / f"{name}_stdcells.spice"
+    cells_path.write_text("* kit standard cells that the netlist leaves out\n" + cells)
+
+    deck = [lines[0], f".include {header}", f".include {netlist}", f".include {cells_path}"] + body
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text("\n".join(deck) + "\n")
+    return path
+
+
+def spiceinit(workdir):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+    if not kit.is_file():
+        raise RunError(f"{kit}: no such file")
+    shutil.copy(kit, Path(workdir) / ".spiceinit")
+
+
+def start(name, workdir, header, netlist):
+    deck = assemble(name, workdir, header, netlist)
+    log = Path(workdir) / f"{name}.log"
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
+    handle = open(log, "w")
+    process = subprocess.Popen(
+        ["ngspice", "-b", str(deck)], cwd=workdir, stdout=handle, stderr=subprocess.STDOUT, env=environment
+    )
+    return process, handle, log
+
+
+def finish(name, process, handle, log, timeout):
+    try:
+        code = process.wait(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        process.kill()
+        process.wait()
+        raise RunError(f"{name}: ngspice ran past {timeout} s, see {log}")
+    finally:
+        handle.close()
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise RunError(f"{name}: ngspice exited with {code}, see {log}")
+    for marker in RUN_ERRORS:
+        if marker in text:
+            raise RunError(f"{name}: {marker!r} in {log}")
+    return read_figures(text, log)
+
+
+def read_figures(text, origin="log"):
+    figures = {}
+    for line in text.splitlines():
+        match = re.match(r"^model:\s+(\w+)\s+(\S+)\s*$", line.strip())
+        if not match:
+            continue
+        key, value = match.groups()
+        if not re.fullmatch(NUMBER, value):
+            raise RunError(f"{origin}: {key} reads {value!r}")
+        figures[key] = float(value)
+    return figures
+
+
+def need(figures, names, origin):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RunError(f"{origin}: no value for {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(figures[name])]
+    if bad:
+        raise RunError(f"{origin}: {', '.join(bad)} not finite")
+
+
+# Fits
+
+def uniform(time, value, step):
+    grid = np.arange(time[0], time[-1], step)
+    return grid, np.interp(grid, time, value)
+
+
+def settling_fit(time, value, step=0.5e-9, upper=0.01, lower=1e-4):
+    """tau and final value of the tail of a settling waveform.
+
+    On a uniform grid a single exponential obeys v[n+1] = q v[n] + (1 - q) v_final with
+    q = exp(-step / tau), so a straight-line fit of consecutive samples over the tail gives
+    both. The tail starts once the remaining error stays under upper of the step, or at the
+    overshoot peak if there is one, and ends where it falls under lower.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if len(time) < 10 or np.any(np.diff(time) <= 0):
+        raise FitError("settling fit needs at least 10 points in increasing time")
+    grid, trace = uniform(time, value, step)
+    start = trace[0]
+    final = trace[-1]
+    for _ in range(4):
+        size = final - start
+        if abs(size) < 1e-6:
+            raise FitError(f"settling step of {size:.3g} V is too small to fit")
+        remaining = (final - trace) / size
+        above = np.nonzero(np.abs(remaining) > upper)[0]
+        first = above[-1] + 1 if len(above) else 0
+        peak = int(np.argmin(remaining))
+        if -remaining[peak] > lower:
+            first = max(first, peak + 1)
+        index = np.arange(first, len(trace) - 1)
+        index = index[np.abs(remaining[index]) >= lower]
+        if len(index) < 8:
+            raise FitError(f"only {len(index)} points in the settling tail")
+        slope, intercept = np.polyfit(trace[index], trace[index + 1], 1)
+        if not 0 < slope < 1:
+            raise FitError(f"tail ratio {slope:.6f} is not a decaying exponential")
+        final = intercept / (1 - slope)
+    tau = -step / math.log(slope)
+    return tau, final
+
+
+def slew_rate(time, value, window=2e-9, step=0.1e-9):
+    """Steepest slope of the waveform, averaged over window so that switch edges do not count."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    grid, trace = uniform(time, value, step)
+    span = max(1, int(round(window / step)))
+    if len(trace) <= span:
+        raise FitError("waveform shorter than the slew window")
+    slopes = (trace[span:] - trace[:-span]) / (grid[span:] - grid[:-span])
+    return float(np.max(np.abs(slopes)))
+
+
+# Parameters
+
+LOOP_FIGURES = [
+    "sha_in_re", "sha_in_im", "m1_in_re", "m1_in_im", "m1_ref_re", "m1_ref_im",
+    "sha_onoise", "m1_onoise", "hold_current_max", "sha_out_op", "m1_out_op",
+    "sha_out_tran", "m1_out_tran",
+]
+PROBES = ["xcp_sha_p", "xcp_sha_n"] + [
+    f"xcp{k}_{plate}" for k in range(1, STAGES + 1) for plate in ("sp", "fp", "sn", "fn")
+]
+HOLD_CURRENT_MAX = 25e-9
+
+
+def loop_parameters(figures, temperature):
+    need(figures, LOOP_FIGURES + [f"cap_{probe}" for probe in PROBES], "loops")
+    if figures["hold_current_max"] > HOLD_CURRENT_MAX:
+        raise FitError(f"loops: a hold carries {figures['hold_current_max']:.3g} A")
+    for name in ("sha_in", "m1_in", "m1_ref"):
+        if abs(figures[f"{name}_im"]) > 0.01 * abs(figures[f"{name}_re"]):
+            raise FitError(f"loops: {name} transfer has a phase at 1 kHz, {figures[name + '_im']:.3g}")
+
+    cap = {probe: figures[f"cap_{probe}"] for probe in PROBES}
+    # both sources drive the inverting side, so the transfers read -gain and -gain Cs/Cf
+    sha_gain = -figures["sha_in_re"]
+    mdac1_gain = -figures["m1_in_re"]
+    mdac1_ratio = figures["m1_ref_re"] / figures["m1_in_re"]
+    if not 0.9 < sha_gain < 1.01 or not 0.9 < mdac1_gain < 1.01 or not 0.9 < mdac1_ratio < 1.1:
+        raise FitError(f"loops: gains {sha_gain:.5f}, {mdac1_gain:.5f} and ratio {mdac1_ratio:.5f} out of range")
+
+    params = {"sha_gain": sha_gain, "mdac1_gain": mdac1_gain, "mdac1_ratio": mdac1_ratio}
+    for k in range(2, STAGES + 1):
+        # the differential residue averages the two halves
+        ratio = (cap[f"xcp{k}_sp"] / cap[f"xcp{k}_fp"] + cap[f"xcp{k}_sn"] / cap[f"xcp{k}_fn"]) / 2
+        params[f"mdac{k}_ratio"] = ratio
+        params[f"mdac{k}_gain"] = mdac1_gain
+
+    # kT/C on each side, differential, and the OTA noise referred to the block input
+    kt = BOLTZMANN * (temperature + 273.15)
+    sha_ktc = kt / cap["xcp_sha_p"] + kt / cap["xcp_sha_n"]
+    params["sha_noise"] = math.sqrt(sha_ktc + (figures["sha_onoise"] / sha_gain) ** 2)
+    m1_gain_in = mdac1_gain * (1 + mdac1_ratio)
+    for k in range(1, STAGES + 1):
+        side_p = cap[f"xcp{k}_sp"] + cap[f"xcp{k}_fp"]
+        side_n = cap[f"xcp{k}_sn"] + cap[f"xcp{k}_fn"]
+        ktc = kt / side_p + kt / side_n
+        params[f"mdac{k}_noise"] = math.sqrt(ktc + (figures["m1_onoise"] / m1_gain_in) ** 2)
+    return params
+
+
+# phase windows of benches/model/step.sp, from the middle of the opening edge to the edge
+# where the next stage samples
+SHA_HOLD = (1253.5e-9, 1497.0e-9)
+MDAC1_AMPLIFY = (1503.5e-9, 1747.0e-9)
+EDGE_GUARD = 1e-9
+STEP_FIGURES = ["sha_held", "m1_residue", "m1_low", "m1_high"]
+
+
+def window(time, value, bounds):
+    inside = (time >= bounds[0] + EDGE_GUARD) & (time <= bounds[1])
+    if np.count_nonzero(inside) < 20:
+        raise FitError(f"fewer than 20 points between {bounds[0]:.4g} and {bounds[1]:.4g} s")
+    return time[inside], value[inside]
+
+
+def step_parameters(figures, table, loop_params, supply):
+    need(figures, STEP_FIGURES, "step")
+    if not (figures["m1_low"] > supply / 2 > figures["m1_high"]):
+        raise FitError(f"step: MDAC1 did not decide d = 0 at zero input ({figures['m1_low']:.3g}, {figures['m1_high']:.3g} V)")
+    time = table["time"]
+    params = {}
+    for name, column, bounds in (("sha", "s0", SHA_HOLD), ("mdac1", "s1", MDAC1_AMPLIFY)):
+        phase_time, phase_value = window(time, table[column], bounds)
+        tau, _ = settling_fit(phase_time, phase_value)
+        params[f"{name}_tau"] = tau
+        params[f"{name}_slew"] = slew_rate(phase_time, phase_value)
+
+    sha_gain = loop_params["sha_gain"]
+    mdac1_gain_in = loop_params["mdac1_gain"] * (1 + loop_params["mdac1_ratio"])
+    params["sha_offset"] = figures["sha_held"] / sha_gain
+    params["mdac1_offset"] = figures["m1_residue"] / mdac1_gain_in - figures["sha_held"]
+    return params
+
+
+def read_step(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    names = [name.lower() for name in lines[0]]
+    if names != ["time", "s0", "s1"]:
+        raise RunError(f"{path}: columns {names}, expected time s0 s1")
+    data = np.array([[float(word) for word in line] for line in lines[1:]])
+    if data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise RunError(f"{path}: {data.shape[0]} rows or values that are not finite")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def measure(workdir, header, netlist, temperature, supply, timeout=600):
+    """Every model parameter except the thresholds, and the raw figures behind them.
+
+    The two decks run side by side, one ngspice thread each.
+    """
+    workdir = Path(workdir)
+    spiceinit(workdir)
+    loops = start("loops", workdir, header, netlist)
+    step = start("step", workdir, header, netlist)
+    try:
+        loop_figures = finish("loops", *loops, timeout)
+    finally:
+        step_figures = finish("step", *step, timeout)
+    params = {"vref": VREF, "t_settle": T_SETTLE, "analog_wake": ANALOG_WAKE}
+    params.update(loop_parameters(loop_figures, temperature))
+    params.update(step_parameters(step_figures, read_step(workdir / "step.dat"), params, supply))
+
+    # Stages 2 to 6 have MDAC1's capacitors, OTA and switches, so they take its settling.
+    # Their offsets stay at zero, because the 1.5-bit redundancy absorbs them
+    for k in range(2, STAGES + 1):
+        params[f"mdac{k}_tau"] = params["mdac1_tau"]
+        params[f"mdac{k}_slew"] = params["mdac1_slew"]
+        params[f"mdac{k}_offset"] = 0.0
+    return params, {**loop_figures, **step_figures}

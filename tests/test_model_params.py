@@ -1,0 +1,95 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from polstep import model_params
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def settling_cases():
+    cases = []
+    for line in (CASES / "settling.txt").read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        name, *numbers = line.split()
+        cases.append((name, *map(float, numbers)))
+    return cases
+
+
+def waveform(start, final, tau, slew, step, length):
+    """The model's own stage response: slew while the linear rate is faster, then settle."""
+    fine = 1e-11
+    time = np.arange(0, length, fine)
+    value = np.empty_like(time)
+    level = start
+    for index in range(len(time)):
+        value[index] = level
+        rate = (final - level) / tau
+        if slew and abs(rate) > slew:
+            rate = math.copysign(slew, rate)
+        level += rate * fine
+    if step:
+        keep = np.arange(0, len(time), int(round(step / fine)))
+    else:
+        gaps = np.random.default_rng(7).uniform(0.2e-9, 1.0e-9, 1000)
+        keep = np.searchsorted(time, np.cumsum(gaps))
+        keep = keep[keep < len(time)]
+    return time[keep], value[keep]
+
+
+@pytest.mark.parametrize("case", settling_cases(), ids=lambda case: case[0])
+def test_settling_fit(case):
+    name, start, final, tau, slew, step, length = case
+    time, value = waveform(start, final, tau, slew, step, length)
+    fitted_tau, fitted_final = model_params.settling_fit(time, value)
+    assert fitted_tau == pytest.approx(tau, rel=0.01)
+    assert fitted_final == pytest.approx(final, abs=1e-5 * abs(final - start))
+    if slew:
+        assert model_params.slew_rate(time, value) == pytest.approx(slew, rel=0.02)
+
+
+def test_settling_fit_overshoot():
+    # a ramp to 2 % above the final value at 30 ns, then a single exponential back to it
+    time = np.arange(0, 240e-9, 0.5e-9)
+    peak = 0.29 * 1.02
+    value = np.where(time < 30e-9, peak * time / 30e-9, 0.29 + (peak - 0.29) * np.exp(-(time - 30e-9) / 15e-9))
+    tau, final = model_params.settling_fit(time, value)
+    assert tau == pytest.approx(15e-9, rel=0.01)
+    assert final == pytest.approx(0.29, abs=1e-6)
+
+
+def test_settling_fit_refuses_flat_trace():
+    time = np.arange(0, 240e-9, 0.5e-9)
+    with pytest.raises(model_params.FitError):
+        model_params.settling_fit(time, np.full_like(time, 0.1))
+
+
+def test_loop_parameters_nominal():
+    figures = model_params.read_figures((CASES / "loops_tt_1v20_27.log").read_text())
+    params = model_params.loop_parameters(figures, 27.0)
+    assert params["sha_gain"] == pytest.approx(0.999526)
+    assert params["mdac1_gain"] == pytest.approx(0.999217)
+    assert params["mdac1_ratio"] == pytest.approx(1.0, abs=1e-6)
+    for k in range(2, 7):
+        assert params[f"mdac{k}_ratio"] == pytest.approx(1.0, abs=1e-9)
+    kt = model_params.BOLTZMANN * 300.15
+    ktc = math.sqrt(2 * kt / 2.01952e-13)
+    assert params["sha_noise"] == pytest.approx(math.hypot(ktc, 0.000204371 / 0.999526), rel=1e-6)
+
+
+def test_loop_parameters_missing_figure():
+    text = (CASES / "loops_tt_1v20_27.log").read_text()
+    text = "\n".join(line for line in text.splitlines() if "m1_ref_re" not in line)
+    figures = model_params.read_figures(text)
+    with pytest.raises(model_params.RunError):
+        model_params.loop_parameters(figures, 27.0)
+
+
+def test_loop_parameters_ratio_from_capacitors():
+    figures = model_params.read_figures((CASES / "loops_tt_1v20_27.log").read_text())
+    figures["cap_xcp3_sp"] *= 1.002
+    params = model_params.loop_parameters(figures, 27.0)
+    assert params["mdac3_ratio"] == pytest.approx(1.001, rel=1e-9)
