@@ -18,7 +18,7 @@ T_SETTLE = 240e-9
 ANALOG_WAKE = 1.75e-6
 STAGES = 6
 
-# Stand-ins until polstep/thresholds.py measures the comparators
+# names and targets of the comparator thresholds, which polstep/thresholds.py measures
 NOMINAL_THRESHOLDS = {
     **{f"mdac{k}_threshold_low": -0.075 for k in range(1, STAGES + 1)},
     **{f"mdac{k}_threshold_high": 0.075 for k in range(1, STAGES + 1)},
