@@ -72,8 +72,14 @@ from 4.5 fF to 0.5 fF. The converter's benches still simulate the MDAC and OTA f
 schematics: the extracted OTA fails the converter's power-down operating point at
 tt_1v20_27, and one extracted stage takes about 23 minutes to simulate. The flash's kick
 into MDAC6's CMFB (loop_output_cm) has four recorded attempts in doc/notes/flash_kick.rst.
-The real-number model and the logic flow are not built yet. Every open item is in
-`signoff/pending`, which CI prints.
+The real-number model (rtl/model, polstep/model.py, doc/notes/model.rst) and its `model`
+command bench are built. Run through `signoff sim` on 2026-12-24 with no mismatch samples, it
+gave DNL 0.056 LSB, INL 0.07 LSB and SNDR 48.9 dB at tt_1v20_27 (about 100 s a run), and it
+stops at ss_1v14_85 and ff_1v26_85 in the settling fit of its step deck. The logic runs
+through the kit's OpenROAD flow (logic/flow.sh; 0 violations, 18.5 ns setup and 0.14 ns hold
+slack in a hand run), and the powerdown deck takes its routed netlist (1.67 µA at
+ff_1v26_85, one signoff sim run). These were not yet through a whole `.ci/run`. Every open
+item is in `signoff/pending`, which CI prints.
 
 ![The drawn first MDAC stage](doc/mdac_layout.png)
 
