@@ -2,17 +2,12 @@
 
 import numpy as np
 
+from polstep.measure import _vector
+
 
 def _codes(codes, bits, minimum):
-    try:
-        array = np.asarray(codes, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"codes are not numeric: {error}") from None
-    if array.ndim != 1:
-        raise ValueError(f"codes must be one-dimensional, got shape {array.shape}")
-    if array.size < minimum:
-        raise ValueError(f"{array.size} codes, needs at least {minimum}")
-    if not np.all(np.isfinite(array)) or np.any(array != np.round(array)):
+    array = _vector("codes", codes, minimum)
+    if np.any(array != np.round(array)):
         raise ValueError("codes hold non-integer values")
     if array.min() < 0 or array.max() > 2**bits - 1:
         raise ValueError(f"codes outside 0 to {2**bits - 1}")
