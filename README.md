@@ -74,7 +74,8 @@ tt_1v20_27, and one extracted stage takes about 23 minutes to simulate. The flas
 into MDAC6's CMFB (loop_output_cm) has four recorded attempts in doc/notes/flash_kick.rst.
 The real-number model (rtl/model, polstep/model.py, doc/notes/model.rst) and its `model`
 command bench are built. Run through `signoff sim` on 2026-12-24 with no mismatch samples, it
-gave DNL 0.056 LSB, INL 0.07 LSB and SNDR 48.9 dB at tt_1v20_27 (about 100 s a run), and it
+gave DNL 0.056 LSB, INL 0.07 LSB and SNDR 48.9 dB at tt_1v20_27 and 0.078 LSB, 0.12 LSB and
+49.1 dB at ff_1v26_m40 (about 100 s a run), and it
 stops at ss_1v14_85 and ff_1v26_85 in the settling fit of its step deck. The logic runs
 through the kit's OpenROAD flow (logic/flow.sh; 0 violations, 18.5 ns setup and 0.14 ns hold
 slack in a hand run), and the powerdown deck takes its routed netlist (1.67 µA at
