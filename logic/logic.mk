@@ -22,10 +22,10 @@ define icarus
 @grep -v '$(ICARUS_NOISE)' $(2).log >&2 || true
 endef
 
-# $(call run_bench,IMAGE,SUMMARY): fails on a non-zero exit, on any error or failure line,
-# and when the summary line the bench ends with is missing
+# $(call run_bench,IMAGE,SUMMARY[,PLUSARGS]): fails on a non-zero exit, on any error or
+# failure line, and when the summary line the bench ends with is missing
 define run_bench
-@cd $(dir $(1)) && vvp -n $(notdir $(1)) > $(notdir $(1:.vvp=.out)) 2>&1; status=$$?; \
+@cd $(dir $(1)) && vvp -n $(notdir $(1)) $(3) > $(notdir $(1:.vvp=.out)) 2>&1; status=$$?; \
 	cat $(notdir $(1:.vvp=.out)); \
 	if [ $$status -ne 0 ] \
 		|| grep -Eq '^(ERROR|FATAL|FAIL|VVP error)' $(notdir $(1:.vvp=.out)) \
@@ -85,7 +85,7 @@ logic-test: $(LOGIC_BUILD)/tests/reset_tb.vvp $(LOGIC_BUILD)/tests/dec_tb.vvp \
 		$(LOGIC_BUILD)/tests/model_dec_tb.vvp $(LOGIC_BUILD)/tests/nominal.txt
 	$(call run_bench,$(LOGIC_BUILD)/tests/reset_tb.vvp,reset_unknown = 0)
 	$(call run_bench,$(LOGIC_BUILD)/tests/dec_tb.vvp,failures = 0)
-	$(call run_bench,$(LOGIC_BUILD)/tests/model_dec_tb.vvp +params=nominal.txt +noise=0,failures = 0)
+	$(call run_bench,$(LOGIC_BUILD)/tests/model_dec_tb.vvp,failures = 0,+params=nominal.txt +noise=0)
 
 # figures for signoff: one line from each bench, and a non-zero exit only when a
 # simulation did not run to its end
