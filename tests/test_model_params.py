@@ -61,6 +61,26 @@ def test_settling_fit_overshoot():
     assert final == pytest.approx(0.29, abs=1e-6)
 
 
+def test_settling_fit_after_a_ring():
+    # MDAC1 at ff_1v26_85: a ramp that stops 1 mV short, a small ring below the final value
+    # and then a slow exponential creep up to it
+    time = np.arange(0, 240e-9, 0.5e-9)
+    final = 0.2797
+    ramp = final - 1.0e-3 + 0.2e-3 * np.sin(2 * np.pi * (time - 80e-9) / 10e-9)
+    creep = final - 1.2e-3 * np.exp(-(time - 85e-9) / 17e-9)
+    value = np.where(time < 80e-9, (final - 1.0e-3) * time / 80e-9, np.where(time < 85e-9, ramp, creep))
+    tau, fitted = model_params.settling_fit(time, value)
+    assert tau == pytest.approx(17e-9, rel=0.01)
+    assert fitted == pytest.approx(final, abs=1e-6)
+
+
+def test_settling_fit_refuses_unsettled_trace():
+    time = np.arange(0, 240e-9, 0.5e-9)
+    value = 0.29 * (1 - np.exp(-time / 100e-9))
+    with pytest.raises(model_params.FitError):
+        model_params.settling_fit(time, value)
+
+
 def test_settling_fit_refuses_flat_trace():
     time = np.arange(0, 240e-9, 0.5e-9)
     with pytest.raises(model_params.FitError):

@@ -4,98 +4,10 @@ model loops: SHA hold and MDAC1 amplify frozen after a settled transient, gain, 
 .include ../../spice/ota.sp
 .include ../../spice/bias.sp
 
-* SHA as in spice/sha.sp, with a series source between each hold switch and its bottom plate.
-* A source there acts exactly like the held input, so the transfer from it is sha_gain, with
-* the summing node's parasitics included
-.subckt sha_hold vinp vinn voutp voutn vcm p1 p1b p1e p1eb p2 p2b p2e p2eb
-+ preset presetb vbn vbnc vbp vbpc vcmref vdda vssa
-xchp tn bp cap_cmim w=11.55u l=11.55u
-xchn tp bn cap_cmim w=11.55u l=11.55u
-cbpp bp vssa 10f
-cbpn bn vssa 10f
-xsip vinp bp p1 p1b vdda vssa tgate
-xsin vinn bn p1 p1b vdda vssa tgate
-xstp tn voutp p1e p1eb vdda vssa tgate wn=8u wp=16u
-xstn tp voutn p1e p1eb vdda vssa tgate wn=8u wp=16u
-xshp hp voutp p2 p2b vdda vssa tgate
-xshn hn voutn p2 p2b vdda vssa tgate
-vinjp bp hp dc 0 ac 0
-vinjn bn hn dc 0 ac 0
-xota tp tn voutp voutn vbn vbnc vbp vbpc vcmref vcm p1 p1b p2 p2b preset presetb vdda vssa ota
-cwtp tp vssa 5f
-cwtn tn vssa 5f
-cwop voutp vssa 10f
-cwon voutn vssa 10f
-.ends sha_hold
-
-* MDAC as in spice/mdac.sp, wired for d = +1 (Cs onto vrefp and vrefn in the amplify phase),
-* with series sources at the Cf amplify switches and at the reference switches. The Cf source
-* acts like the sampled input and gives mdac_gain, the reference source gives the gain times
-* Cs/Cf. The comparators and the decode are left out, since d is wired
-.subckt mdac_amplify vinp vinn voutp voutn vrefp vrefn vcm ps psb pse pseb pa pab
-+ preset presetb vbn vbnc vbp vbpc vcmref vdda vssa
-xcsp tn bsp cap_cmim w=11.55u l=11.55u
-xcfp tn bfp cap_cmim w=11.55u l=11.55u
-xcsn tp bsn cap_cmim w=11.55u l=11.55u
-xcfn tp bfn cap_cmim w=11.55u l=11.55u
-xssp vinp bsp ps psb vdda vssa tgate
-xsfp vinp bfp ps psb vdda vssa tgate
-xssn vinn bsn ps psb vdda vssa tgate
-xsfn vinn bfn ps psb vdda vssa tgate
-xstp1 tn tnm pse pseb vdda vssa tgate wn=16u wp=32u
-xstp2 tnm voutp pse pseb vdda vssa tgate wn=16u wp=32u
-xstn1 tp tpm pse pseb vdda vssa tgate wn=16u wp=32u
-xstn2 tpm voutn pse pseb vdda vssa tgate wn=16u wp=32u
-xstpc tnm vcm pseb pse vdda vssa tgate wn=1u wp=2u
-xstnc tpm vcm pseb pse vdda vssa tgate wn=1u wp=2u
-xafp hfp voutp pa pab vdda vssa tgate
-xafn hfn voutn pa pab vdda vssa tgate
-vinjp bfp hfp dc 0 ac 0
-vinjn bfn hfn dc 0 ac 0
-xrup1 bsp hrp pa pab vdda vssa tgate
-xrup2 bsn hrn pa pab vdda vssa tgate
-vrefjp hrp vrefp dc 0 ac 0
-vrefjn hrn vrefn dc 0 ac 0
-* the other DAC switches, open
-xrdn1 bsp vrefn vssa vdda vdda vssa tgate
-xrdn2 bsn vrefp vssa vdda vdda vssa tgate
-xrmd bsp bsn vssa vdda vdda vssa tgate
-xota tp tn voutp voutn vbn vbnc vbp vbpc vcmref vcm ps psb pa pab preset presetb vdda vssa ota
-.ends mdac_amplify
-
-* next MDAC as load, as in the loop bench: the real stage with d = 0 wired (Cs bottom plates
-* shorted in its amplify phase) and its comparators held in reset, so that no latch sits at
-* its metastable point in the operating point. The real stage with live comparators did not
-* converge there at tt_1v20_27
-.subckt mdac_load vinp vinn voutp voutn vrefp vrefn vcm ps psb pse pseb pa pab
-+ preset presetb vbn vbnc vbp vbpc vcmref vdda vssa
-xcsp tn bsp cap_cmim w=11.55u l=11.55u
-xcfp tn bfp cap_cmim w=11.55u l=11.55u
-xcsn tp bsn cap_cmim w=11.55u l=11.55u
-xcfn tp bfn cap_cmim w=11.55u l=11.55u
-xssp vinp bsp ps psb vdda vssa tgate
-xsfp vinp bfp ps psb vdda vssa tgate
-xssn vinn bsn ps psb vdda vssa tgate
-xsfn vinn bfn ps psb vdda vssa tgate
-xstp1 tn tnm pse pseb vdda vssa tgate wn=16u wp=32u
-xstp2 tnm voutp pse pseb vdda vssa tgate wn=16u wp=32u
-xstn1 tp tpm pse pseb vdda vssa tgate wn=16u wp=32u
-xstn2 tpm voutn pse pseb vdda vssa tgate wn=16u wp=32u
-xstpc tnm vcm pseb pse vdda vssa tgate wn=1u wp=2u
-xstnc tpm vcm pseb pse vdda vssa tgate wn=1u wp=2u
-xafp bfp voutp pa pab vdda vssa tgate
-xafn bfn voutn pa pab vdda vssa tgate
-xrup1 bsp vrefp vssa vdda vdda vssa tgate
-xrup2 bsn vrefn vssa vdda vdda vssa tgate
-xrdn1 bsp vrefn vssa vdda vdda vssa tgate
-xrdn2 bsn vrefp vssa vdda vdda vssa tgate
-xrmd bsp bsn pa pab vdda vssa tgate
-xota tp tn voutp voutn vbn vbnc vbp vbpc vcmref vcm ps psb pa pab preset presetb vdda vssa ota
-xch vinp vinn vrefp vrefn vssa dh dhn vdda vssa comparator
-xcl vinp vinn vrefn vrefp vssa dl dln vdda vssa comparator
-cwop voutp vssa 20f
-cwon voutn vssa 20f
-.ends mdac_load
+* sha_hold, mdac_amplify and mdac_load are the project's sha and mdac, rewired by
+* polstep/model_params.py: zero sources at the switches that close the loop (the transfer
+* from the Cf or hold source is the gain, from the reference source the gain times Cs/Cf),
+* d = +1 wired in mdac_amplify, d = 0 in mdac_load, comparators held in reset and no decode
 
 * supply and references through a real source impedance
 vsup vdd_s 0 {vdd}
@@ -132,11 +44,16 @@ rps preset_s preset 100
 rpsb presetb_s presetb 100
 
 * phases, 1 ns edges through 100 ohm, three cycles, then the clock stops. Sequence a stops
-* in p2 and sequence b, the same generator with the phases swapped, in p1
+* in p2 and sequence b, the same generator with the phases swapped, in p1.
+* For the first 4 ns both early phases are high and both main phases low, as in power-down,
+* so every stage has its OTA in unity feedback and the operating point has no floating
+* summing node. Started in the first phase the loads sat in amplify with their summing nodes
+* held by off switches alone, and the operating point failed gmin and source stepping and
+* took a third of the deck's time
 .subckt phases first firstb firste firsteb second secondb seconde secondeb vdd=1.2
-vm first_s 0 pwl(0n {vdd} 250n {vdd} 251n 0 504n 0 505n {vdd} 750n {vdd} 751n 0 1004n 0 1005n {vdd}
+vm first_s 0 pwl(0n 0 3n 0 4n {vdd} 250n {vdd} 251n 0 504n 0 505n {vdd} 750n {vdd} 751n 0 1004n 0 1005n {vdd}
 + 1250n {vdd} 1251n 0)
-vmb firstb_s 0 pwl(0n 0 250n 0 251n {vdd} 504n {vdd} 505n 0 750n 0 751n {vdd} 1004n {vdd} 1005n 0
+vmb firstb_s 0 pwl(0n {vdd} 3n {vdd} 4n 0 250n 0 251n {vdd} 504n {vdd} 505n 0 750n 0 751n {vdd} 1004n {vdd} 1005n 0
 + 1250n 0 1251n {vdd})
 ve firste_s 0 pwl(0n {vdd} 247n {vdd} 248n 0 504n 0 505n {vdd} 747n {vdd} 748n 0 1004n 0 1005n {vdd}
 + 1247n {vdd} 1248n 0)
@@ -146,9 +63,9 @@ vs second_s 0 pwl(0n 0 254n 0 255n {vdd} 500n {vdd} 501n 0 754n 0 755n {vdd} 100
 + 1254n 0 1255n {vdd})
 vsb secondb_s 0 pwl(0n {vdd} 254n {vdd} 255n 0 500n 0 501n {vdd} 754n {vdd} 755n 0 1000n 0 1001n {vdd}
 + 1254n {vdd} 1255n 0)
-vse seconde_s 0 pwl(0n 0 254n 0 255n {vdd} 497n {vdd} 498n 0 754n 0 755n {vdd} 997n {vdd} 998n 0
+vse seconde_s 0 pwl(0n {vdd} 1n {vdd} 2n 0 254n 0 255n {vdd} 497n {vdd} 498n 0 754n 0 755n {vdd} 997n {vdd} 998n 0
 + 1254n 0 1255n {vdd})
-vseb secondeb_s 0 pwl(0n {vdd} 254n {vdd} 255n 0 497n 0 498n {vdd} 754n {vdd} 755n 0 997n 0 998n {vdd}
+vseb secondeb_s 0 pwl(0n 0 1n 0 2n {vdd} 254n {vdd} 255n 0 497n 0 498n {vdd} 754n {vdd} 755n 0 997n 0 998n {vdd}
 + 1254n {vdd} 1255n 0)
 rm first_s first 100
 rmb firstb_s firstb 100
@@ -166,13 +83,17 @@ xpb b2 b2b b2e b2eb b1 b1b b1e b1eb phases vdd={vdd}
 xsha ship shin shp shn vcm a1 a1b a1e a1eb a2 a2b a2e a2eb
 + preset presetb vbn vbnc vbp vbpc vcmref vdd 0 sha_hold
 xshl shp shn shlp shln vrefp vrefn vcm a2 a2b a2e a2eb a1 a1b
-+ preset presetb vbn vbnc vbp vbpc vcmref vdd 0 mdac_load
++ preset presetb vbn vbnc vbp vbpc vcmref shldl shldh vdd 0 mdac_load
+cshlp shlp 0 20f
+cshln shln 0 20f
 
 * MDAC1 amplify, MDAC2 sampling as its load
 xm1 m1ip m1in m1p m1n vrefp vrefn vcm b2 b2b b2e b2eb b1 b1b
-+ preset presetb vbn vbnc vbp vbpc vcmref vdd 0 mdac_amplify
++ preset presetb vbn vbnc vbp vbpc vcmref m1dl m1dh vdd 0 mdac_amplify
 xm1l m1p m1n m1lp m1ln vrefp vrefn vcm b1 b1b b1e b1eb b2 b2b
-+ preset presetb vbn vbnc vbp vbpc vcmref vdd 0 mdac_load
++ preset presetb vbn vbnc vbp vbpc vcmref m1ldl m1ldh vdd 0 mdac_load
+cm1lp m1lp 0 20f
+cm1ln m1ln 0 20f
 
 * capacitors of every stage, each on its own AC source, for Cs/Cf of stages 2 to 6 and the
 * absolute values behind kT/C
@@ -234,7 +155,7 @@ xhm8 xm1l.xota.cmfb hold
 
 .control
 set num_threads=1
-tran 1n 1700n 0 2n
+tran 1n 1700n 0 10n
 let sha_out_tran = v(shp)[length(v(shp)) - 1] - v(shn)[length(v(shn)) - 1]
 let m1_out_tran = v(m1p)[length(v(m1p)) - 1] - v(m1n)[length(v(m1n)) - 1]
 let sha_cm_tran = (v(shp)[length(v(shp)) - 1] + v(shn)[length(v(shn)) - 1]) / 2
