@@ -113,3 +113,19 @@ def test_loop_parameters_ratio_from_capacitors():
     figures["cap_xcp3_sp"] *= 1.002
     params = model_params.loop_parameters(figures, 27.0)
     assert params["mdac3_ratio"] == pytest.approx(1.001, rel=1e-9)
+
+
+def test_loop_blocks_come_from_the_project_netlists():
+    blocks = model_params.loop_blocks("")
+    assert "xshp hp voutp p2 p2b vdda vssa tgate" in blocks
+    assert "xrup1 bsp hrp pa pab vdda vssa tgate" in blocks
+    assert "xrmd bsp bsn pa pab vdda vssa tgate" in blocks
+    assert "xgup" not in blocks
+    assert [line.split()[1] for line in blocks.splitlines() if line.startswith(".subckt")] == [
+        "sha_hold", "mdac_amplify", "mdac_load"]
+
+
+def test_loop_blocks_stop_on_a_renamed_switch():
+    sha = (model_params.ROOT / "spice" / "sha.sp").read_text().replace("xshp ", "xholdp ")
+    with pytest.raises(model_params.RunError):
+        model_params.loop_blocks(sha)

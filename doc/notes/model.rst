@@ -19,6 +19,74 @@ release for that edge, and writes the code of every sample after ready. Its ramp
 prints the largest DNL and INL and the SNDR. On the nominal parameters it prints
 0.0026 LSB, 0.0057 LSB and 49.97 dB, and one run takes about 17 s on one core.
 
+Block runs
+----------
+
+The model bench (``python3 -m polstep.model_bench``) takes its parameters from three decks
+in ``benches/model`` at the corner and mismatch sample of the run. ``loops.sp`` freezes the
+SHA in hold and MDAC1 in amplify after a settled transient and reads gain, Cs/Cf and noise
+from AC and noise analyses. ``step.sp`` runs the converter's SHA, MDAC1 and MDAC2 through a
+zero sample and a 0.29 V step and gives the offsets, tau and the slew rate. ``thresholds.sp``
+finds the fifteen comparator thresholds by a search in the circuit.
+
+The loop deck's blocks are the project's ``sha`` and ``mdac`` (from the cell netlist if it
+defines them, else from ``spice/``), copied under new names by ``polstep/model_params.py``.
+The copies add zero sources in series with the switches that close the loop, wire d = +1 in
+MDAC1 and d = 0 in the loads, hold the comparators in reset and leave out the decode. Every
+rewired instance must exist in the block, so a renamed switch stops the bench instead of
+giving a different circuit.
+
+The loop deck starts as in power-down, with both early phases high and both main phases
+low for 4 ns. Started in the first phase, the loads sat in amplify with summing nodes that
+only off switches held, and the operating point failed gmin and source stepping and took
+15 s of the deck's 46 s.
+
+Settling fit
+~~~~~~~~~~~~
+
+tau is fitted to the late tail of the SHA hold and the MDAC1 amplify phase. The final
+value is the mean of the last tenth of the phase, the tail runs from the later of the last
+1 % error and the last turning point down to 0.1 % of the step, and a straight line through
+the log of the error gives tau. The final value is then refitted with tau held and the tail
+chosen again. The fit stops the bench if the phase has not settled, the tail has fewer than
+8 points, crosses its final value or grows.
+
+The old fit took its tail after the overshoot peak only. At ff_1v26_85 and ss_1v14_85 MDAC1
+does not overshoot but rings 1 mV below its final value and then creeps up with a 20 ns
+tail, so the ring went into the fit, the fitted final value fell under the trace, and the
+bench stopped with "only 0 points in the settling tail". Because the log fit weighs the slow
+part as much as the start, it reads a longer tau than the old fit at tt_1v20_27 (13.5 ns
+against 10.7 ns for MDAC1, 8.2 ns against 7.7 ns for the SHA). The slew rate is the steepest
+slope over 2 ns, as before. Both have no effect on the figures at 240 ns of settling.
+
+Run time
+~~~~~~~~
+
+The step deck runs with a 2 ns step limit instead of 0.5 ns. On the same tt_1v20_27 deck
+this moved tau by under 1 % and the slew rate by 0.2 %.
+
+=================  ============  ============
+tt_1v20_27         before        after
+=================  ============  ============
+sha_tau            7.72 ns       8.21 ns
+mdac1_tau          10.72 ns      13.53 ns
+sha_slew           12.63 V/us    12.60 V/us
+mdac1_slew         9.29 V/us     9.27 V/us
+sha_gain           0.999526      0.999526
+mdac1_gain         0.999217      0.999217
+sha_noise          287.83 uV     287.81 uV
+mdac1_noise        187.60 uV     187.59 uV
+sha_offset         -0.466 uV     -0.462 uV
+mdac1_offset       0.015 uV      0.012 uV
+dnl_lsb            0.0562        0.0562
+inl_lsb            0.0700        0.0700
+sndr_db            48.8793       48.8793
+CPU time           158 s         129 s
+=================  ============  ============
+
+The tau change comes from the new fit (on the old 0.5 ns waveform it reads 8.13 ns and
+13.48 ns). Gains, noise and offsets agree within 1e-4 relative or 5 nV.
+
 Stage-1 Cs/Cf error at the stage-1 transition
 --------------------------------------------
 
