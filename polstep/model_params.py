@@ -379,8 +379,8 @@ def loop_parameters(figures, temperature):
 
 # phase windows of benches/model/step.sp, from the middle of the opening edge to the edge
 # where the next stage samples
-SHA_HOLD = (1253.5e-9, 1497.0e-9)
-MDAC1_AMPLIFY = (1503.5e-9, 1747.0e-9)
+SHA_HOLD = (1003.5e-9, 1247.0e-9)
+MDAC1_AMPLIFY = (1253.5e-9, 1497.0e-9)
 EDGE_GUARD = 1e-9
 STEP_FIGURES = ["sha_held", "m1_residue", "m1_low", "m1_high"]
 

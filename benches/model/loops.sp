@@ -43,7 +43,7 @@ vpsb presetb_s 0 pwl(0 0 502n 0 503n {vdd})
 rps preset_s preset 100
 rpsb presetb_s presetb 100
 
-* phases, 1 ns edges through 100 ohm, three cycles, then the clock stops. Sequence a stops
+* phases, 1 ns edges through 100 ohm, two cycles, then the clock stops. Sequence a stops
 * in p2 and sequence b, the same generator with the phases swapped, in p1.
 * For the first 4 ns both early phases are high and both main phases low, as in power-down,
 * so every stage has its OTA in unity feedback and the operating point has no floating
@@ -51,22 +51,14 @@ rpsb presetb_s presetb 100
 * held by off switches alone, and the operating point failed gmin and source stepping and
 * took a third of the deck's time
 .subckt phases first firstb firste firsteb second secondb seconde secondeb vdd=1.2
-vm first_s 0 pwl(0n 0 3n 0 4n {vdd} 250n {vdd} 251n 0 504n 0 505n {vdd} 750n {vdd} 751n 0 1004n 0 1005n {vdd}
-+ 1250n {vdd} 1251n 0)
-vmb firstb_s 0 pwl(0n {vdd} 3n {vdd} 4n 0 250n 0 251n {vdd} 504n {vdd} 505n 0 750n 0 751n {vdd} 1004n {vdd} 1005n 0
-+ 1250n 0 1251n {vdd})
-ve firste_s 0 pwl(0n {vdd} 247n {vdd} 248n 0 504n 0 505n {vdd} 747n {vdd} 748n 0 1004n 0 1005n {vdd}
-+ 1247n {vdd} 1248n 0)
-veb firsteb_s 0 pwl(0n 0 247n 0 248n {vdd} 504n {vdd} 505n 0 747n 0 748n {vdd} 1004n {vdd} 1005n 0
-+ 1247n 0 1248n {vdd})
-vs second_s 0 pwl(0n 0 254n 0 255n {vdd} 500n {vdd} 501n 0 754n 0 755n {vdd} 1000n {vdd} 1001n 0
-+ 1254n 0 1255n {vdd})
-vsb secondb_s 0 pwl(0n {vdd} 254n {vdd} 255n 0 500n 0 501n {vdd} 754n {vdd} 755n 0 1000n 0 1001n {vdd}
-+ 1254n {vdd} 1255n 0)
-vse seconde_s 0 pwl(0n {vdd} 1n {vdd} 2n 0 254n 0 255n {vdd} 497n {vdd} 498n 0 754n 0 755n {vdd} 997n {vdd} 998n 0
-+ 1254n 0 1255n {vdd})
-vseb secondeb_s 0 pwl(0n 0 1n 0 2n {vdd} 254n {vdd} 255n 0 497n 0 498n {vdd} 754n {vdd} 755n 0 997n 0 998n {vdd}
-+ 1254n {vdd} 1255n 0)
+vm first_s 0 pwl(0n 0 3n 0 4n {vdd} 250n {vdd} 251n 0 504n 0 505n {vdd} 750n {vdd} 751n 0)
+vmb firstb_s 0 pwl(0n {vdd} 3n {vdd} 4n 0 250n 0 251n {vdd} 504n {vdd} 505n 0 750n 0 751n {vdd})
+ve firste_s 0 pwl(0n {vdd} 247n {vdd} 248n 0 504n 0 505n {vdd} 747n {vdd} 748n 0)
+veb firsteb_s 0 pwl(0n 0 247n 0 248n {vdd} 504n {vdd} 505n 0 747n 0 748n {vdd})
+vs second_s 0 pwl(0n 0 254n 0 255n {vdd} 500n {vdd} 501n 0 754n 0 755n {vdd})
+vsb secondb_s 0 pwl(0n {vdd} 254n {vdd} 255n 0 500n 0 501n {vdd} 754n {vdd} 755n 0)
+vse seconde_s 0 pwl(0n {vdd} 1n {vdd} 2n 0 254n 0 255n {vdd} 497n {vdd} 498n 0 754n 0 755n {vdd})
+vseb secondeb_s 0 pwl(0n 0 1n 0 2n {vdd} 254n {vdd} 255n 0 497n 0 498n {vdd} 754n {vdd} 755n 0)
 rm first_s first 100
 rmb firstb_s firstb 100
 re firste_s firste 100
@@ -155,7 +147,7 @@ xhm8 xm1l.xota.cmfb hold
 
 .control
 set num_threads=1
-tran 1n 1700n 0 10n
+tran 1n 1100n 0 10n
 let sha_out_tran = v(shp)[length(v(shp)) - 1] - v(shn)[length(v(shn)) - 1]
 let m1_out_tran = v(m1p)[length(v(m1p)) - 1] - v(m1n)[length(v(m1n)) - 1]
 let sha_cm_tran = (v(shp)[length(v(shp)) - 1] + v(shn)[length(v(shn)) - 1]) / 2
@@ -224,10 +216,10 @@ set reference_plot = $curplot
 alter @v.xm1.vrefjp[acmag] = 0
 alter @v.xm1.vrefjn[acmag] = 0
 
-* output noise, default solver
-noise v(shp, shn) v.xsha.vinjp dec 10 10k 1g
+* output noise, default solver. Five points a decade give the total within 0.6 % of ten
+noise v(shp, shn) v.xsha.vinjp dec 5 10k 1g
 echo "model: sha_onoise $&onoise_total"
-noise v(m1p, m1n) v.xm1.vinjp dec 10 10k 1g
+noise v(m1p, m1n) v.xm1.vinjp dec 5 10k 1g
 echo "model: m1_onoise $&onoise_total"
 
 setplot $input_plot
