@@ -5,8 +5,8 @@ model thresholds: the fifteen comparators of the converter, each found by bisect
 * Each comparator tracks its own threshold in one transient, as a successive-approximation
 * search in the circuit: after every decision its input steps toward the threshold by a step
 * that halves each cycle, so after n cycles the input sits within step0 / 2^(n-1) of it.
-* Starting on the target, it reaches +-2 step0 = +-Vref/8 around the target.
-.param vcmv=0.6 vref=0.3 step0={vref/16} cycle=10n cycles=10
+* Starting on the target, it reaches +-2 step0 = +-Vref/4 around the target.
+.param vcmv=0.6 vref=0.3 step0={vref/8} cycle=10n cycles=11
 .csparam supply={vdd}
 
 * supplies, and references through a 50 ohm driver with the board's 1 nF decoupling
