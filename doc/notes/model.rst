@@ -62,30 +62,48 @@ slope over 2 ns, as before. Both have no effect on the figures at 240 ns of sett
 Run time
 ~~~~~~~~
 
-The step deck runs with a 2 ns step limit instead of 0.5 ns. On the same tt_1v20_27 deck
-this moved tau by under 1 % and the slew rate by 0.2 %.
+Most of a run is device evaluation in the two transients, so we cut time points:
+
+* The step deck runs with a 2 ns step limit instead of 0.5 ns, and starts with half a
+  preset cycle (in p2) instead of a whole one. On the tt_1v20_27 deck the step limit alone
+  moved tau by under 1 % and the slew rate by 0.2 %, and the shorter start moved them by
+  under 0.2 % and the offsets by 0.05 uV.
+* The loop deck starts as in power-down (see above), runs two clock cycles instead of
+  three with a 10 ns step limit, and integrates noise at five points a decade. The shorter
+  transient ends with the output common mode 4 mV higher, which changes the gains by 2e-6.
+  The coarser noise grid gives 0.6 % less OTA noise, or 0.2 % on sha_noise.
+
+The threshold deck is unchanged. Its time points sit at the latch edges of the fifteen
+comparators, and a search over 10 cycles took as long as 11.
 
 =================  ============  ============
 tt_1v20_27         before        after
 =================  ============  ============
+sha_gain           0.999526      0.999524
+mdac1_gain         0.999217      0.999215
+mdac1_ratio        1.000000      1.000000
+sha_noise          287.83 uV     287.29 uV
+mdac1_noise        187.60 uV     187.38 uV
+sha_offset         -0.466 uV     -0.509 uV
+mdac1_offset       0.015 uV      0.011 uV
 sha_tau            7.72 ns       8.21 ns
-mdac1_tau          10.72 ns      13.53 ns
+mdac1_tau          10.72 ns      13.52 ns
 sha_slew           12.63 V/us    12.60 V/us
-mdac1_slew         9.29 V/us     9.27 V/us
-sha_gain           0.999526      0.999526
-mdac1_gain         0.999217      0.999217
-sha_noise          287.83 uV     287.81 uV
-mdac1_noise        187.60 uV     187.59 uV
-sha_offset         -0.466 uV     -0.462 uV
-mdac1_offset       0.015 uV      0.012 uV
+mdac1_slew         9.29 V/us     9.28 V/us
+thresholds         (same)        (same)
 dnl_lsb            0.0562        0.0562
 inl_lsb            0.0700        0.0700
-sndr_db            48.8793       48.8793
-CPU time           158 s         129 s
+sndr_db            48.8793       48.8877
 =================  ============  ============
 
-The tau change comes from the new fit (on the old 0.5 ns waveform it reads 8.13 ns and
-13.48 ns). Gains, noise and offsets agree within 1e-4 relative or 5 nV.
+The tau change comes from the new fit, which reads 8.13 ns and 13.48 ns on the old 0.5 ns
+waveform. Apart from tau, every parameter is within 0.3 % (gains within 3e-6) and the
+offsets within 0.05 uV.
+
+Run side by side with the old decks at tt_1v20_27, so that both saw the same machine load
+(about five busy cores of eight), the loop deck took 33 s of CPU against 49 s and the step
+deck 36 s against 63 s. The thresholds take 33 s and the model about 15 s, so a run still
+takes about two CPU minutes.
 
 Stage-1 Cs/Cf error at the stage-1 transition
 --------------------------------------------
