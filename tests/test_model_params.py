@@ -61,6 +61,26 @@ def test_settling_fit_overshoot():
     assert final == pytest.approx(0.29, abs=1e-6)
 
 
+def test_settling_fit_after_a_ring():
+    # MDAC1 at ff_1v26_85: a ramp that stops 1 mV short, a small ring below the final value
+    # and then a slow exponential creep up to it
+    time = np.arange(0, 240e-9, 0.5e-9)
+    final = 0.2797
+    ramp = final - 1.0e-3 + 0.2e-3 * np.sin(2 * np.pi * (time - 80e-9) / 10e-9)
+    creep = final - 1.2e-3 * np.exp(-(time - 85e-9) / 17e-9)
+    value = np.where(time < 80e-9, (final - 1.0e-3) * time / 80e-9, np.where(time < 85e-9, ramp, creep))
+    tau, fitted = model_params.settling_fit(time, value)
+    assert tau == pytest.approx(17e-9, rel=0.01)
+    assert fitted == pytest.approx(final, abs=1e-6)
+
+
+def test_settling_fit_refuses_unsettled_trace():
+    time = np.arange(0, 240e-9, 0.5e-9)
+    value = 0.29 * (1 - np.exp(-time / 100e-9))
+    with pytest.raises(model_params.FitError):
+        model_params.settling_fit(time, value)
+
+
 def test_settling_fit_refuses_flat_trace():
     time = np.arange(0, 240e-9, 0.5e-9)
     with pytest.raises(model_params.FitError):
@@ -93,3 +113,19 @@ def test_loop_parameters_ratio_from_capacitors():
     figures["cap_xcp3_sp"] *= 1.002
     params = model_params.loop_parameters(figures, 27.0)
     assert params["mdac3_ratio"] == pytest.approx(1.001, rel=1e-9)
+
+
+def test_loop_blocks_come_from_the_project_netlists():
+    blocks = model_params.loop_blocks("")
+    assert "xshp hp voutp p2 p2b vdda vssa tgate" in blocks
+    assert "xrup1 bsp hrp pa pab vdda vssa tgate" in blocks
+    assert "xrmd bsp bsn pa pab vdda vssa tgate" in blocks
+    assert "xgup" not in blocks
+    assert [line.split()[1] for line in blocks.splitlines() if line.startswith(".subckt")] == [
+        "sha_hold", "mdac_amplify", "mdac_load"]
+
+
+def test_loop_blocks_stop_on_a_renamed_switch():
+    sha = (model_params.ROOT / "spice" / "sha.sp").read_text().replace("xshp ", "xholdp ")
+    with pytest.raises(model_params.RunError):
+        model_params.loop_blocks(sha)

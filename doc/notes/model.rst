@@ -19,6 +19,92 @@ release for that edge, and writes the code of every sample after ready. Its ramp
 prints the largest DNL and INL and the SNDR. On the nominal parameters it prints
 0.0026 LSB, 0.0057 LSB and 49.97 dB, and one run takes about 17 s on one core.
 
+Block runs
+----------
+
+The model bench (``python3 -m polstep.model_bench``) takes its parameters from three decks
+in ``benches/model`` at the corner and mismatch sample of the run. ``loops.sp`` freezes the
+SHA in hold and MDAC1 in amplify after a settled transient and reads gain, Cs/Cf and noise
+from AC and noise analyses. ``step.sp`` runs the converter's SHA, MDAC1 and MDAC2 through a
+zero sample and a 0.29 V step and gives the offsets, tau and the slew rate. ``thresholds.sp``
+finds the fifteen comparator thresholds by a search in the circuit.
+
+The loop deck's blocks are the project's ``sha`` and ``mdac`` (from the cell netlist if it
+defines them, else from ``spice/``), copied under new names by ``polstep/model_params.py``.
+The copies add zero sources in series with the switches that close the loop, wire d = +1 in
+MDAC1 and d = 0 in the loads, hold the comparators in reset and leave out the decode. Every
+rewired instance must exist in the block, so a renamed switch stops the bench instead of
+giving a different circuit.
+
+The loop deck starts as in power-down, with both early phases high and both main phases
+low for 4 ns. Started in the first phase, the loads sat in amplify with summing nodes that
+only off switches held, and the operating point failed gmin and source stepping and took
+15 s of the deck's 46 s.
+
+Settling fit
+~~~~~~~~~~~~
+
+tau is fitted to the late tail of the SHA hold and the MDAC1 amplify phase. The final
+value is the mean of the last tenth of the phase, the tail runs from the later of the last
+1 % error and the last turning point down to 0.1 % of the step, and a straight line through
+the log of the error gives tau. The final value is then refitted with tau held and the tail
+chosen again. The fit stops the bench if the phase has not settled, the tail has fewer than
+8 points, crosses its final value or grows.
+
+The old fit took its tail after the overshoot peak only. At ff_1v26_85 and ss_1v14_85 MDAC1
+does not overshoot but rings 1 mV below its final value and then creeps up with a 20 ns
+tail, so the ring went into the fit, the fitted final value fell under the trace, and the
+bench stopped with "only 0 points in the settling tail". Because the log fit weighs the slow
+part as much as the start, it reads a longer tau than the old fit at tt_1v20_27 (13.5 ns
+against 10.7 ns for MDAC1, 8.2 ns against 7.7 ns for the SHA). The slew rate is the steepest
+slope over 2 ns, as before. Both have no effect on the figures at 240 ns of settling.
+
+Run time
+~~~~~~~~
+
+Most of a run is device evaluation in the two transients, so we cut time points:
+
+* The step deck runs with a 2 ns step limit instead of 0.5 ns, and starts with half a
+  preset cycle (in p2) instead of a whole one. On the tt_1v20_27 deck the step limit alone
+  moved tau by under 1 % and the slew rate by 0.2 %, and the shorter start moved them by
+  under 0.2 % and the offsets by 0.05 uV.
+* The loop deck starts as in power-down (see above), runs two clock cycles instead of
+  three with a 10 ns step limit, and integrates noise at five points a decade. The shorter
+  transient ends with the output common mode 4 mV higher, which changes the gains by 2e-6.
+  The coarser noise grid gives 0.6 % less OTA noise, or 0.2 % on sha_noise.
+
+The threshold deck is unchanged. Its time points sit at the latch edges of the fifteen
+comparators, and a search over 10 cycles took as long as 11.
+
+=================  ============  ============
+tt_1v20_27         before        after
+=================  ============  ============
+sha_gain           0.999526      0.999524
+mdac1_gain         0.999217      0.999215
+mdac1_ratio        1.000000      1.000000
+sha_noise          287.83 uV     287.29 uV
+mdac1_noise        187.60 uV     187.38 uV
+sha_offset         -0.466 uV     -0.509 uV
+mdac1_offset       0.015 uV      0.011 uV
+sha_tau            7.72 ns       8.21 ns
+mdac1_tau          10.72 ns      13.52 ns
+sha_slew           12.63 V/us    12.60 V/us
+mdac1_slew         9.29 V/us     9.28 V/us
+thresholds         (same)        (same)
+dnl_lsb            0.0562        0.0562
+inl_lsb            0.0700        0.0700
+sndr_db            48.8793       48.8877
+=================  ============  ============
+
+The tau change comes from the new fit, which reads 8.13 ns and 13.48 ns on the old 0.5 ns
+waveform. Apart from tau, every parameter is within 0.3 % (gains within 3e-6) and the
+offsets within 0.05 uV.
+
+Run side by side with the old decks at tt_1v20_27, so that both saw the same machine load
+(about five busy cores of eight), the loop deck took 33 s of CPU against 49 s and the step
+deck 36 s against 63 s. The thresholds take 33 s and the model about 15 s, so a run still
+takes about two CPU minutes.
+
 Stage-1 Cs/Cf error at the stage-1 transition
 --------------------------------------------
 
