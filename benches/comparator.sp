@@ -1,12 +1,13 @@
-comparator thresholds: each variant on a slow ramp around its own target
+comparator thresholds: each variant searches its own threshold around its target
 .include ../spice/comparator.sp
 .include ../spice/flash_comparator.sp
 
-* The ramp spans +-Vref/4 around each target, which holds a sample far beyond 3 sigma, in
-* 0.5 mV steps. Each decision is read 5 ns after the latch rises, so a decision slower than
-* that reads as not taken.
-.param vref=0.3 span=0.075 tramp=3u tlatch=10n
-.param vcmv=0.6
+* Each variant runs a successive-approximation search in the circuit. Its input starts on
+* the target and, after every decision, steps toward the threshold by a step that halves
+* each cycle: 40 mV, 20 mV and so on, so the search reaches +-80 mV around the target and
+* the last of 13 decisions brackets the threshold within 0.02 mV.
+.param vref=0.3 vcmv=0.6 step0=40m cycle=10n cycles=13 tfirst=20n
+.param tstop={tfirst+cycles*cycle}
 
 * supplies, and references through a 50 ohm driver with the board's 1 nF decoupling
 * Without the decoupling the flash comparators' reference gates kicked vrefp and vrefn at
@@ -20,25 +21,44 @@ crp vrefp 0 1n
 crn vrefn 0 1n
 
 * latch clock, 0.5 ns edges through 100 ohm, 6 ns high
-vlat latch_s 0 pulse(0 {vdd} 20n 0.5n 0.5n 6n {tlatch})
+vlat latch_s 0 pulse(0 {vdd} {tfirst} 0.5n 0.5n 6n {cycle})
 rlat latch_s latch 100
 
-* the ramp that every variant sees relative to its own target
-vind vind 0 pwl(0 {-span} {tramp} {span})
+* A decision is read 5 ns after the latch crosses half supply, 0.265 ns into its edge, so a
+* slower decision counts as not taken. The update window is centred on that instant and
+* holds 30 ps of area. A wider one moved the input only part of a step for a decision that
+* came during it, and such a partial step stalled the search short of its resolution.
+vwin window 0 pulse(0 1 {tfirst+5.265n-0.02n} 0.01n 0.01n 0.02n {cycle})
+bstep step 0 v={step0*pow(2, -floor((time-tfirst)/cycle))*(time > tfirst)}
 
-* one input pair for each variant: vcm +- (vind + target)/2, through 500 ohm
-.subckt ramp_drive p n target=0
-vp ps 0 pwl(0 {vcmv+(target-span)/2} {tramp} {vcmv+(target+span)/2})
-vn ns 0 pwl(0 {vcmv-(target-span)/2} {tramp} {vcmv-(target+span)/2})
+* The search node holds the input relative to the target on 1 pF, which the window charges
+* by one step, down after a 1 and up after a 0. The 1 Tohm only gives the operating point
+* a value.
+.subckt search_node d q window step vdda
+rhold d 0 1e12
+cd d 0 1p
+bupdate 0 d i={1p/30p*v(step)*v(window)*(1-2*0.5*(1+tanh(50*(v(q)-v(vdda)/2))))}
+.ends search_node
+
+* input pair vcm +- (target + d)/2 through 500 ohm
+.subckt search_drive p n d target=0
+bp ps 0 v={vcmv+(target+v(d))/2}
+bn ns 0 v={vcmv-(target+v(d))/2}
 rp ps p 500
 rn ns n 500
-.ends ramp_drive
+.ends search_drive
 
-xdqp inqp innqp ramp_drive target={vref/4}
-xdqn inqn innqn ramp_drive target={-vref/4}
-xdhp inhp innhp ramp_drive target={vref/2}
-xdhn inhn innhn ramp_drive target={-vref/2}
-xdz inz innz ramp_drive target=0
+xsqp dqp qqp window step vdd search_node
+xsqn dqn qqn window step vdd search_node
+xshp dhp qhp window step vdd search_node
+xshn dhn qhn window step vdd search_node
+xsz dz qz window step vdd search_node
+
+xdqp inqp innqp dqp search_drive target={vref/4}
+xdqn inqn innqn dqn search_drive target={-vref/4}
+xdhp inhp innhp dhp search_drive target={vref/2}
+xdhn inhn innhn dhn search_drive target={-vref/2}
+xdz inz innz dz search_drive target=0
 
 * variants
 xqp inqp innqp vrefp vrefn latch qqp qqpn vdd 0 comparator
@@ -64,13 +84,21 @@ xl8 qhnn vdd 0 load_inv
 xl9 qz vdd 0 load_inv
 xl10 qzn vdd 0 load_inv
 
+.csparam tstop={tstop}
+.csparam tfirst={tfirst}
+
 .control
 set num_threads=1
-save vind latch qqp qqn qhp qhn qz vsup#branch
-tran 0.1n 3u 0 0.2n
-let i_avg = mean(vsup#branch)
-let supply_ua = -i_avg*1e6
-print supply_ua
+save latch dqp dqn dhp dhn dz qqp qqn qhp qhn qz vsup#branch
+tran 0.1n $&tstop 0 0.2n
+* supply current, averaged over time across the latch cycles
+let isup = -vsup#branch*1e6
+meas tran supply_ua avg isup from=$&tfirst to=$&tstop
+let d_quarter_p = dqp
+let d_quarter_n = dqn
+let d_half_p = dhp
+let d_half_n = dhn
+let d_zero = dz
 let q_quarter_p = qqp
 let q_quarter_n = qqn
 let q_half_p = qhp
@@ -78,6 +106,7 @@ let q_half_n = qhn
 let q_zero = qz
 set wr_singlescale
 set wr_vecnames
-wrdata comparator.dat vind latch q_quarter_p q_quarter_n q_half_p q_half_n q_zero
+wrdata comparator.dat latch d_quarter_p d_quarter_n d_half_p d_half_n d_zero
++ q_quarter_p q_quarter_n q_half_p q_half_n q_zero
 .endc
 .end

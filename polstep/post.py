@@ -23,6 +23,8 @@ COMPARATOR_FIGURES = {
 FLASH = ("half_p", "half_n", "zero")
 
 DECISION_TIME = 5e-9
+SEARCH_CYCLES = 13
+SEARCH_RESOLUTION = 0.1e-3
 SETTLE_TIME = 220e-9
 HELD_TIME = 1000e-9
 RESIDUE_GUARD = 0.1
@@ -109,12 +111,26 @@ def log_value(path, name):
     return value
 
 
+def search_threshold(vin, decisions, path, name):
+    """Threshold from a search's decisions, midway between the closest inputs decided each way."""
+    taken, missed = vin[decisions], vin[~decisions]
+    if taken.size == 0 or missed.size == 0:
+        raise PostError(f"{path}: q_{name}: decisions never change over the search, "
+                        f"which ended at {vin[-1] * 1e3:.1f} mV")
+    lowest_taken, highest_missed = taken.min(), missed.max()
+    # A gap is the search's bracket; an overlap is a decision against the order of inputs.
+    if abs(lowest_taken - highest_missed) > SEARCH_RESOLUTION:
+        raise PostError(f"{path}: q_{name}: search did not converge, taken from "
+                        f"{lowest_taken * 1e3:.3f} mV and not taken up to {highest_missed * 1e3:.3f} mV")
+    return 0.5 * (lowest_taken + highest_missed)
+
+
 def comparator(folder):
     path = folder / "comparator.dat"
     table = read_table(path)
     time = time_column(table, path)
-    vind = column(table, "vind", path)
     latch = column(table, "latch", path)
+    inputs = {name: column(table, f"d_{name}", path) for name in COMPARATOR_FIGURES}
     outputs = {name: column(table, f"q_{name}", path) for name in COMPARATOR_FIGURES}
 
     level = 0.5 * latch.max()
@@ -132,20 +148,16 @@ def comparator(folder):
             raise PostError(f"{path}: latch pulse at {start:g} s ends before the decision is read")
         starts.append(start)
         reads.append(start + DECISION_TIME)
-    if len(reads) < 2:
-        raise PostError(f"{path}: fewer than two latch pulses")
+    if len(reads) < SEARCH_CYCLES:
+        raise PostError(f"{path}: {len(reads)} latch pulses, fewer than the search's {SEARCH_CYCLES}")
 
-    vin = measure.sample(time, vind, starts)
     figures = {}
     errors = {}
-    # Each variant's input is its own target plus vind, so the threshold in vind is the error.
+    # Each variant's search input is relative to its own target, so its threshold is the error.
     for name in COMPARATOR_FIGURES:
+        vin = measure.sample(time, inputs[name], starts)
         decisions = measure.sample(time, outputs[name], reads) > level
-        try:
-            found = measure.threshold(vin, decisions)
-        except ValueError as error:
-            raise PostError(f"{path}: q_{name}: {error}") from None
-        errors[name] = found * 1e3
+        errors[name] = search_threshold(vin, decisions, path, name) * 1e3
         figures[COMPARATOR_FIGURES[name]] = errors[name]
     figures["flash_error_max_mv"] = max(abs(errors[name]) for name in FLASH)
     return figures

@@ -77,55 +77,65 @@ def drop(folder, name, column):
 
 LATCH_PERIOD = 10e-9
 LATCH_HIGH = 6e-9
-RAMP = (-0.075, 0.075, 3e-6)
-# each variant's threshold relative to its own target, as the bench's vind is
+SEARCH = (0.04, 13, 20e-9)
+# each variant's threshold relative to its own target, as the bench's search inputs are
 TRUE_THRESHOLDS = {"quarter_p": 0.004, "quarter_n": -0.006, "half_p": 0.009,
                    "half_n": -0.003, "zero": 0.002}
 
 
-def vind_at(t):
-    start, stop, length = RAMP
-    return start + (stop - start) * t / length
-
-
-def comparator_case(folder, thresholds=TRUE_THRESHOLDS, vdd=1.2, decision_time=1e-9):
-    rises = np.arange(1e-9, RAMP[2] - LATCH_PERIOD, LATCH_PERIOD)
-    latch, outputs = [], {name: [] for name in thresholds}
-    for rise in rises:
+def comparator_case(folder, thresholds=TRUE_THRESHOLDS, vdd=1.2, decision_time=1e-9,
+                    cycles=SEARCH[1], flipped=()):
+    """A search as the bench runs it; in a cycle listed in flipped the output read disagrees
+    with the step that the search took."""
+    step0, _, first = SEARCH
+    rises = first + LATCH_PERIOD * np.arange(cycles)
+    latch = []
+    inputs = {name: [] for name in thresholds}
+    outputs = {name: [] for name in thresholds}
+    points = {name: [] for name in thresholds}
+    level = dict.fromkeys(thresholds, 0.0)
+    for cycle, rise in enumerate(rises):
         fall = rise + LATCH_HIGH
         latch += [(rise, vdd), (fall, 0.0)]
-        for name, level in thresholds.items():
-            decided = vdd if vind_at(rise) > level else 0.0
-            outputs[name] += [(rise + decision_time, decided), (fall, 0.0)]
-    signals = {
-        "vind": [(0.0, RAMP[0]), (RAMP[2], RAMP[1])],
-        "latch": steps(0.0, latch, 0.2e-9),
-    }
-    for name, changes in outputs.items():
-        signals[f"q_{name}"] = steps(0.0, changes, 0.2e-9)
-    write_record(folder, "comparator.dat", signals, RAMP[2])
-    return rises
+        for name, threshold in thresholds.items():
+            taken = level[name] > threshold
+            # a decision slower than the read counts as not taken by the search as well
+            taken = taken and decision_time < 5e-9
+            shown = taken != (cycle in flipped)
+            points[name].append((level[name], shown))
+            outputs[name] += [(rise + decision_time, vdd if shown else 0.0), (fall, 0.0)]
+            level[name] += -step0 * 2.0**-cycle if taken else step0 * 2.0**-cycle
+            inputs[name].append((rise + 5.25e-9, level[name]))
+    end = first + LATCH_PERIOD * cycles
+    signals = {"latch": steps(0.0, latch, 0.2e-9)}
+    for name in thresholds:
+        signals[f"d_{name}"] = steps(0.0, inputs[name], 0.1e-9)
+    for name in thresholds:
+        signals[f"q_{name}"] = steps(0.0, outputs[name], 0.2e-9)
+    write_record(folder, "comparator.dat", signals, end)
+    return points
 
 
-def expected_threshold(rises, level):
-    vin = np.array([vind_at(t) for t in rises])
-    return 0.5 * (vin[vin <= level].max() + vin[vin > level].min())
+def expected_threshold(points):
+    taken = [level for level, decided in points if decided]
+    missed = [level for level, decided in points if not decided]
+    return 0.5 * (min(taken) + max(missed))
 
 
 def test_comparator_thresholds(tmp_path):
-    rises = comparator_case(tmp_path)
+    points = comparator_case(tmp_path)
     code, figures, error = run_post("comparator", tmp_path)
     assert code == 0, error
 
     names = {"quarter_p": "error_mv", "quarter_n": "error_quarter_n_mv",
              "half_p": "error_half_p_mv", "half_n": "error_half_n_mv", "zero": "error_zero_mv"}
     for name, figure in names.items():
-        expected = expected_threshold(rises, TRUE_THRESHOLDS[name]) * 1e3
+        expected = expected_threshold(points[name]) * 1e3
         assert figures[figure] == pytest.approx(expected, abs=1e-4)
         true_error = TRUE_THRESHOLDS[name] * 1e3
-        assert figures[figure] == pytest.approx(true_error, abs=1.3)
-    assert figures["error_mv"] == pytest.approx(4.0, abs=1.3)
-    assert figures["error_quarter_n_mv"] == pytest.approx(-6.0, abs=1.3)
+        assert figures[figure] == pytest.approx(true_error, abs=0.03)
+    assert figures["error_mv"] == pytest.approx(4.0, abs=0.03)
+    assert figures["error_quarter_n_mv"] == pytest.approx(-6.0, abs=0.03)
     assert figures["flash_error_max_mv"] == pytest.approx(figures["error_half_p_mv"])
 
 
@@ -134,16 +144,22 @@ def test_comparator_flash_worst_is_taken_in_either_order(tmp_path):
     comparator_case(tmp_path, thresholds)
     code, figures, error = run_post("comparator", tmp_path)
     assert code == 0, error
-    assert figures["error_half_n_mv"] == pytest.approx(-12.0, abs=1.3)
+    assert figures["error_half_n_mv"] == pytest.approx(-12.0, abs=0.03)
     assert figures["flash_error_max_mv"] == pytest.approx(-figures["error_half_n_mv"])
 
 
 def test_comparator_far_threshold_is_measured(tmp_path):
-    comparator_case(tmp_path, dict(TRUE_THRESHOLDS, quarter_n=-0.062, zero=0.058))
+    comparator_case(tmp_path, dict(TRUE_THRESHOLDS, quarter_n=-0.0775, zero=0.0775))
     code, figures, error = run_post("comparator", tmp_path)
     assert code == 0, error
-    assert figures["error_quarter_n_mv"] == pytest.approx(-62.0, abs=0.6)
-    assert figures["flash_error_max_mv"] == pytest.approx(58.0, abs=0.6)
+    assert figures["error_quarter_n_mv"] == pytest.approx(-77.5, abs=0.03)
+    assert figures["flash_error_max_mv"] == pytest.approx(77.5, abs=0.03)
+
+
+def test_comparator_threshold_beyond_the_search_fails(tmp_path):
+    comparator_case(tmp_path, dict(TRUE_THRESHOLDS, half_n=-0.081))
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "q_half_n" in error and "never change" in error
 
 
 def test_comparator_decision_after_5_ns_is_not_taken(tmp_path):
@@ -152,9 +168,21 @@ def test_comparator_decision_after_5_ns_is_not_taken(tmp_path):
     assert code != 0 and "never change" in error
 
 
+def test_comparator_short_search_fails(tmp_path):
+    comparator_case(tmp_path, cycles=8)
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "fewer than" in error
+
+
+def test_comparator_unconverged_search_fails(tmp_path):
+    comparator_case(tmp_path, flipped=(3,))
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "did not converge" in error
+
+
 def test_comparator_swapped_columns_fail(tmp_path):
     comparator_case(tmp_path)
-    swap(tmp_path, "comparator.dat", "vind", "latch")
+    swap(tmp_path, "comparator.dat", "d_zero", "latch")
     code, figures, error = run_post("comparator", tmp_path)
     assert code != 0 and "latch" in error
 

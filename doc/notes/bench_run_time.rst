@@ -1,0 +1,59 @@
+Shorter comparator, offset and powerdown benches
+================================================
+
+The comparator, offset and powerdown benches ran 35, 35 and 5 times in CI and took 2 to
+16 minutes a run. Each was cut without changing its drive, loads, corners or figure
+names, and each new figure was run beside the old one at the same corner and sample
+(``signoff sim signoff/polstep.toml BENCH --corner C --samples 0`` or ``--corner
+tt_1v20_27 --samples 3``, seeds as signoff numbers them). Times are per ngspice run, with
+the machine shared by other jobs.
+
+Comparator
+----------
+
+The old bench ran a 3 µs ramp of ±75 mV past every variant and read 300 decisions, so its
+thresholds sat on a 0.5 mV grid (midpoints such as −1.737 mV). The new bench runs a
+successive-approximation search in the circuit, as the model's threshold bench does. Each
+variant's input starts on its target and steps toward the threshold after every decision
+by 40 mV, 20 mV and so on. After 13 decisions it has covered ±80 mV around the target and
+brackets the threshold within 0.02 mV. The drive (500 ohm sources, references through
+50 ohm with 1 nF), the inverter loads, the latch clock and the rule that a decision is read
+5 ns after the latch rises are unchanged.
+
+The search moves its input on 1 pF with a current pulse centred on the read instant. A
+first cut used a 0.9 ns window, as the model bench does, and a decision that came inside
+it moved the input only part of a step. At tt_1v20_27 the zero variant's last three steps
+came to less than 1 µV each and left its bracket at 0.078 mV, close to the limit below, so
+the window is now 30 ps wide. The decisions are still read afterwards by
+``polstep.post`` at 5 ns, and the threshold is the midpoint between the lowest input taken
+and the highest one not taken. The post step fails when a variant never changes its
+decision (threshold beyond ±80 mV), when fewer than 13 decisions were made, or when the
+two inputs are more than 0.1 mV apart either way, which a wrong update or a decision
+against the order of inputs would cause.
+
+Old and new thresholds (mV):
+
+===================  ================  ================  ================  ================  ================
+Run                  error_mv          quarter_n         half_p            half_n            zero
+===================  ================  ================  ================  ================  ================
+tt_1v20_27           −1.74 / −1.75     +1.76 / +1.57     +0.76 / +0.91     −1.24 / −1.40     −0.24 / −0.26
+ss_1v14_m40          −2.74 / −2.81     +2.76 / +2.54     +2.26 / +2.51     −3.74 / −3.47     −0.74 / −0.49
+ff_1v26_85           −1.74 / −1.67     +1.76 / +1.53     −1.24 / −1.08     +0.26 / +0.39     −0.24 / −0.32
+tt sample 1          +10.26 / +10.47   −4.24 / −4.02     +2.26 / +2.35     +1.26 / +1.32     +1.26 / +1.38
+tt sample 2          −2.74 / −2.55     +10.76 / +10.56   −0.74 / −0.98     −0.74 / −0.57     −0.24 / −0.36
+tt sample 3          −3.24 / −3.33     −8.74 / −8.79     +1.76 / +1.92     −3.24 / −3.23     −3.74 / −3.74
+===================  ================  ================  ================  ================  ================
+
+Every new value lies within 0.27 mV of the old one, which is the old grid's half step. The
+mean shift (new minus old) over these six runs is +0.05 mV for error_mv, −0.11 mV for
+quarter_n, +0.09 mV for half_p, +0.08 mV for half_n and +0.02 mV for zero, and
+flash_error_max_mv moved by +0.01 mV on average and by 0.26 mV at most. Over the three
+samples the flash_threshold row read 6.75 mV before and 6.50 mV after (mean plus 3 sigma,
+row 10 mV), and comparator_threshold 24.39 and 24.78 mV (stretch row ±37.5 mV).
+
+supply_ua is now the supply current averaged over time across the latch cycles. The old
+deck took the mean of the current's time points, which the simulator places densely at
+the latch edges, so it read 366.4 µA at tt_1v20_27 against 283.6 µA now (275.4 and
+212.2 µA at ss_1v14_m40, 512.6 and 389.5 µA at ff_1v26_85). No row reads supply_ua.
+
+A run took 270 to 300 s before and 14 to 20 s after.
