@@ -57,3 +57,34 @@ the latch edges, so it read 366.4 µA at tt_1v20_27 against 283.6 µA now (275.4
 212.2 µA at ss_1v14_m40, 512.6 and 389.5 µA at ff_1v26_85). No row reads supply_ua.
 
 A run took 270 to 300 s before and 14 to 20 s after.
+
+Offset
+------
+
+The old bench ran 2850 ns at a 1 ns step, and a run at tt_1v20_27 took about 120 s, of
+which the operating point was 5 s and the transient the rest (5087 time points). About
+2850 of those points came from the 1 ns maximum step and the rest from the clock edges.
+The bias has settled about 500 ns after pd falls (vcmref within 0.2 mV of its final
+value), but preset held the OTAs until 1100 ns.
+
+The residue does not settle at the first read after preset. In sample 1 it read −0.1805,
+−0.1873 and −0.1915 LSB in the three amplify phases after preset, so the read stays in the
+third one. Preset now ends on the clock edge at 600 ns, the read is at 2340 ns and the
+transient ends at 2350 ns. The print step is 10 ns, so the step grows between edges, and
+the deck uses KLU, since it has no noise analysis. A run with the clock held until the end
+of preset saved another 8 % of the time points, but it changes the drive, so it was not
+kept.
+
+==================  ================  ================
+Run (tt_1v20_27)    old offset_lsb    new offset_lsb
+==================  ================  ================
+nominal             −0.001238         −0.001239
+sample 1            −0.191499         −0.191811
+sample 2            +0.030400         +0.030293
+sample 3            −0.124436         −0.124575
+==================  ================  ================
+
+The largest change is 0.0003 LSB. Over the three samples the offset row read −0.4366 and
+−0.4371 LSB (mean minus 3 sigma, row ±1 LSB). A run took 110 to 127 s before and 71 to
+87 s after, so the 60 s aim was not reached. The clock edges now take most of the time
+points, and the three cycles after preset that the residue needs hold seven of them.
