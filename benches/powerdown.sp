@@ -60,8 +60,10 @@ set num_threads=1
 set xtrtol=7
 save vsup#branch ready
 * The power-down state is the operating point, so two clock periods after a settling
-* period give the static current with the clock's edges included.
-tran 1n 1.7u
+* period give the static current with the clock's edges included. The 5 ns print step lets
+* the step grow between clock edges, where nothing moves. At 10 ns the run at tt_1v20_27
+* stopped on the clock edge at 1.1 us (timestep too small, trouble with node vdd).
+tran 5n 1.7u
 * idd is what the macro draws from its supply pins; the clock pin's input charge comes
 * from the bench's clock source
 let idd = -vsup#branch

@@ -54,7 +54,12 @@ row 10 mV), and comparator_threshold 24.39 and 24.78 mV (stretch row ±37.5 mV).
 supply_ua is now the supply current averaged over time across the latch cycles. The old
 deck took the mean of the current's time points, which the simulator places densely at
 the latch edges, so it read 366.4 µA at tt_1v20_27 against 283.6 µA now (275.4 and
-212.2 µA at ss_1v14_m40, 512.6 and 389.5 µA at ff_1v26_85). No row reads supply_ua.
+212.2 µA at ss_1v14_m40, 512.6 and 389.5 µA at ff_1v26_85). The old deck averaged over
+time gives 250.8 µA at tt_1v20_27. The rest of the difference most likely comes from the
+inputs, which the search holds within a few mV of each threshold for most decisions,
+where a decision is slower, while the ramp spent most decisions far from it. This was not
+checked further.
+No row reads supply_ua.
 
 A run took 270 to 300 s before and 14 to 20 s after.
 
@@ -88,3 +93,28 @@ The largest change is 0.0003 LSB. Over the three samples the offset row read −
 −0.4371 LSB (mean minus 3 sigma, row ±1 LSB). A run took 110 to 127 s before and 71 to
 87 s after, so the 60 s aim was not reached. The clock edges now take most of the time
 points, and the three cycles after preset that the residue needs hold seven of them.
+
+Powerdown
+---------
+
+In a hand run of the old deck at tt_1v20_27 the operating point took 30 s and the
+transient 176 s. Of its 1878 time points about 1700 came from the 1 ns print step, which
+is also the maximum step, and each clock edge added only about 25. The print step is now
+5 ns, so the step grows between edges, where nothing moves. The clock, the 1.7 µs
+transient, the averaging window from 0.6 to 1.6 µs and both figures are unchanged.
+
+A 10 ns print step was tried first. It gave 1.6700 µA at ff_1v26_85, but at tt_1v20_27 the
+transient stopped at the clock edge at 1.1 µs (timestep too small, trouble with node
+vdd), so the step is 5 ns.
+
+=============  ======================  ======================
+Corner         old idd_ua, ready_max   new idd_ua, ready_max
+=============  ======================  ======================
+tt_1v20_27     0.061719 µA, 0.51 µV    0.061524 µA, 0.48 µV
+ff_1v26_85     1.66988 µA, 1.37 µV     1.66969 µA, 1.36 µV
+=============  ======================  ======================
+
+The named corner moved by 0.01 % and tt_1v20_27 by 0.3 %. The new deck also ran to the
+end at the other three corners, with 0.091808 µA at ss_1v14_85, 0.021832 µA at
+ss_1v14_m40 and 0.073824 µA at ff_1v26_m40. A run took 208 s at tt_1v20_27 and 225 s at
+ff_1v26_85 before, and 116 to 130 s at the five corners after.
