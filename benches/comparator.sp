@@ -27,7 +27,7 @@ rlat latch_s latch 100
 * A decision is read 5 ns after the latch crosses half supply, 0.265 ns into its edge, so a
 * slower decision counts as not taken. The update window is centred on that instant and
 * holds 30 ps of area. A wider one moved the input only part of a step for a decision that
-* came during it, and such a partial step stalled the search short of its resolution.
+* came during it, and such partial steps can stall the search short of its resolution.
 vwin window 0 pulse(0 1 {tfirst+5.265n-0.02n} 0.01n 0.01n 0.02n {cycle})
 bstep step 0 v={step0*pow(2, -floor((time-tfirst)/cycle))*(time > tfirst)}
 
