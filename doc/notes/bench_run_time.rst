@@ -111,10 +111,12 @@ vdd), so the step is 5 ns.
 Corner         old idd_ua, ready_max   new idd_ua, ready_max
 =============  ======================  ======================
 tt_1v20_27     0.061719 µA, 0.51 µV    0.061524 µA, 0.48 µV
+ss_1v14_85     0.091563 µA, 0.37 µV    0.091808 µA, 0.35 µV
+ss_1v14_m40    0.022080 µA, 0.37 µV    0.021832 µA, 0.34 µV
+ff_1v26_m40    0.073545 µA, 0.67 µV    0.073824 µA, 0.66 µV
 ff_1v26_85     1.66988 µA, 1.37 µV     1.66969 µA, 1.36 µV
 =============  ======================  ======================
 
-The named corner moved by 0.01 % and tt_1v20_27 by 0.3 %. The new deck also ran to the
-end at the other three corners, with 0.091808 µA at ss_1v14_85, 0.021832 µA at
-ss_1v14_m40 and 0.073824 µA at ff_1v26_m40. A run took 208 s at tt_1v20_27 and 225 s at
-ff_1v26_85 before, and 116 to 130 s at the five corners after.
+The named corner moved by 0.01 %. Elsewhere idd_ua moved by 0.3 nA at most (1.1 % at
+ss_1v14_m40, where it is smallest), against the 2 µA row. A run took 195 to 232 s before
+and 116 to 130 s after.
