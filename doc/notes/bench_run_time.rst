@@ -7,7 +7,7 @@ tt_1v20_27. None of the tries kept every figure within a small tolerance and als
 worthwhile cut, so the benches are unchanged. This note records what was run and what it
 gave, so that the next attempt can start from it.
 
-Every run was alone on one ngspice thread, but other agents shared the machine and one
+Every run was on one ngspice thread, but other agents shared the machine and one
 other run of ours was often beside it, so the times are good to about 10 %. The ngspice
 counts come from ``rusage all`` after the analysis.
 
@@ -42,22 +42,23 @@ the stepping runs must stay.
 Stage
 -----
 
+Each setting is the maximum step of the transient.
+
 =================== ========== ============== ==================================
 Setting             Time (s)   Accepted pts   settle_error_lsb, residue_error_lsb
 =================== ========== ============== ==================================
 0.5 ns (today)      483        12353          0.008470, 0.194818
 1 ns                387        8165           0.006894, 0.191351
-2 ns or 5 ns        --         --             stopped at 1.107 us
+2 ns or 5 ns        --         --             stopped at 1.107 µs
 5 ns and limiter    333        5620           0.000816, 0.177505
 =================== ========== ============== ==================================
 
 With a maximum step of 2 ns or 5 ns the transient stops 7 ns after the preset release at
-1.1 us (timestep too small, trouble with node vdd), so a larger step needs a smaller one
+1.1 µs (timestep too small, trouble with node vdd), so a larger step needs a smaller one
 around that edge. We held the step near 0.8 ns there with a 50 MHz sine on a 1 pF
 capacitor that is connected to nothing else and switched on only from 1.09 to 1.3 µs (the
-limiter in the table), because
-ngspice has no maximum step that changes during a run, and a breakpoint cuts the next step
-to a tenth of the gap.
+limiter in the table), because ngspice has no maximum step that changes during a run, and
+a breakpoint cuts the next step to a tenth of the gap.
 
 Note that settle_error_lsb is about 20 µV, which is below what reltol = 1e-4 resolves on a
 0.28 V residue (28 µV), so it moves with the time step from 0.0085 to 0.0008 LSB. Any
@@ -100,18 +101,26 @@ Setting                    Time (s) Result
 today                      835      idd_pd_na 31.5161, ready_periods 8,
                                     preset_periods 2, code 179
 50 ns maximum step         738      idd_pd_na 31.7917, same counts
-default abstol and chgtol  --       stopped at 2.75 us on a clk edge
+default abstol and chgtol  --       stopped at 2.75 µs on a clk edge
 chgtol 1e-16 only          --       stopped by us after 12 minutes
-reltol 1e-3 as well        --       stopped at 2.75 us on a clk edge
+reltol 1e-3 as well        --       stopped at 2.75 µs on a clk edge
+default tolerances, trap   --       stopped at 2.75 µs on a clk edge
+default, itl4 50 or 200    --       stopped at 2.75 µs on a clk edge
 ========================== ======== ==================================
 
 Today's deck has abstol = 1e-13, chgtol = 1e-16 and a 5 ns step, and each other row
 changes only what it names.
 
-The maximum step is not what makes this bench slow. The tight tolerances are, and without
-them the run stops on the falling clk edge at 2.75 µs, the second after wake-up, at
-tt_1v20_27, as the deck's own comment says. A looser reltol (1e-3, with the tight abstol
-and chgtol kept) stops on the same edge, and in both cases the step falls to 6e-21 s, so
-Newton fails there even at a vanishing step. That edge is the one to study next. The power-down part (up to 1.75 µs) is under a tenth of the points, so
-taking idd_pd from a separate short run saves nothing unless the wake-up can run with
-looser tolerances.
+The maximum step is not what makes this bench slow. The clock edges after wake-up are, and
+the default tolerances take 1021 points up to 2.75 µs against 1680 with the tight ones
+(with the 50 ns step), but that run stops on the falling clk edge at 2.75 µs, the second
+after wake-up, at tt_1v20_27, as the deck's own comment says. A looser reltol (1e-3, with the tight abstol
+and chgtol kept) stops on the same edge, and so do the trapezoidal method and a transient
+iteration limit (itl4) of 50 or 200 with the default tolerances. In every case the step
+falls to 6e-21 s, and a larger itl4 left the run exactly as it was (1021 points, the same
+idd_pd), so the iteration limit is not the cause. That edge is the one to study next. The
+power-down part (up to 1.75 µs) is under a tenth of the points, so taking idd_pd from a
+separate short run saves nothing unless the wake-up can run with looser tolerances.
+
+At ff_1v26_85 today's deck took 758 s and gave idd_pd_na = 367.589, ready_periods = 8,
+preset_periods = 2 and code 179.
