@@ -114,13 +114,14 @@ changes only what it names.
 The maximum step is not what makes this bench slow. The clock edges after wake-up are, and
 the default tolerances take 1021 points up to 2.75 µs against 1680 with the tight ones
 (with the 50 ns step), but that run stops on the falling clk edge at 2.75 µs, the second
-after wake-up, at tt_1v20_27, as the deck's own comment says. A looser reltol (1e-3, with the tight abstol
-and chgtol kept) stops on the same edge, and so do the trapezoidal method and a transient
-iteration limit (itl4) of 50 or 200 with the default tolerances. In every case the step
-falls to 6e-21 s, and a larger itl4 left the run exactly as it was (1021 points, the same
-idd_pd), so the iteration limit is not the cause. That edge is the one to study next. The
-power-down part (up to 1.75 µs) is under a tenth of the points, so taking idd_pd from a
-separate short run saves nothing unless the wake-up can run with looser tolerances.
+after wake-up, at tt_1v20_27, as the deck's own comment says. A looser reltol (1e-3, with
+the tight abstol and chgtol kept) stops on the same edge, and so do the trapezoidal method
+and a transient iteration limit (itl4) of 50 or 200 with the default tolerances. In every
+case the step falls to 6e-21 s, and a larger itl4 left the run exactly as it was (1021
+points, the same idd_pd), so the iteration limit is not the cause. That edge is the one to
+study next. The power-down part (up to 1.75 µs) is under a tenth of the points, so taking
+idd_pd from a separate short run saves nothing unless the wake-up can run with looser
+tolerances.
 
 At ff_1v26_85 today's deck took 758 s and gave idd_pd_na = 367.589, ready_periods = 8,
 preset_periods = 2 and code 179.
