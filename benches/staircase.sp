@@ -43,6 +43,25 @@ rclk clk_s clk 100
 vpd pd_s 0 pwl(0 {vdd} {600n-pd_lead-0.5n} {vdd} {600n-pd_lead+0.5n} 0)
 rpd pd_s pd 100
 
+* breakpoints around every clk edge, 0.1 ns apart over its first 2 ns and 1 ns apart from
+* 3 to 18 ns after it
+* Each phase starts one gap RC delay after its clk edge, and nothing marks that instant. A
+* step that has grown to a few tenths of a nanosecond when it meets a phase start or the
+* clock's own edge fails, and no shorter retry converges, probably because the OSDI
+* devices (PSP, r3_cmc) restart from the failed attempt rather than from a predicted
+* point. After each breakpoint ngspice starts again with a tenth of the interval to the
+* next, so these hold the step short there, and xtrtol 7 with a 5 ns maximum step apply in
+* the quiet rest of each half period.
+vedge0 edge0 0 pulse(0 1 {100n} 0.1n 0.1n 0.1n {period/2})
+vedge1 edge1 0 pulse(0 1 {100n+0.4n} 0.1n 0.1n 0.1n {period/2})
+vedge2 edge2 0 pulse(0 1 {100n+0.8n} 0.1n 0.1n 0.1n {period/2})
+vedge3 edge3 0 pulse(0 1 {100n+1.2n} 0.1n 0.1n 0.1n {period/2})
+vedge4 edge4 0 pulse(0 1 {100n+1.6n} 0.1n 0.1n 0.1n {period/2})
+vgrid0 grid0 0 pulse(0 1 {100n+3n} 1n 1n 1n {period/2})
+vgrid1 grid1 0 pulse(0 1 {100n+7n} 1n 1n 1n {period/2})
+vgrid2 grid2 0 pulse(0 1 {100n+11n} 1n 1n 1n {period/2})
+vgrid3 grid3 0 pulse(0 1 {100n+15n} 1n 1n 1n {period/2})
+
 * input: level j (centre of code 4 + 8 j) for the cycle that starts at tstart + j period,
 * changed in the middle of the previous hold phase, through 100 ohm and a 10 pF
 * anti-alias capacitor per side
@@ -73,15 +92,13 @@ crdy ready 0 20f
 
 .control
 set num_threads=1
-* xtrtol is left unset, so trtol stays at the 1 that the d_cosim bridges force, and the
-* print step stays at 1 ns. A step that grows to about 0.5 ns or more ahead of a phase
-* start or a clock edge fails there, and no shorter retry converges: trtol 3 and 7 and a
-* 10 ns print step all stopped with "timestep too small". trtol 2 ran the wake run at
-* ss_1v14_m40 with the same codes in 0.85 of the time.
+* The d_cosim bridges force trtol to 1, and xtrtol sets it back to 7. The maximum step
+* is 5 ns, so the step grows between the clk edges' bursts.
+set xtrtol=7
 save vdd_s clk pd ready code_0 code_1 code_2 code_3 code_4 code_5 code_6 code_7 vd vsup#branch
 + xadc.s0p xadc.s0n xadc.s1p xadc.s1n xadc.s2p xadc.s2n xadc.s3p xadc.s3n
 + xadc.s4p xadc.s4n xadc.s5p xadc.s5n xadc.s6p xadc.s6n
-tran 1n $&tstop 0 1n
+tran 1n $&tstop 0 5n
 
 * output common mode of every OTA for the first sample that ready vouches for
 * ready rises on e1 + 8 periods, so that sample is taken at the falling clk edge
