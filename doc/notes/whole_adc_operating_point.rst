@@ -226,3 +226,34 @@ At ff_1v26_85 it stopped with "timestep too small" at 5.3503 µs, 0.3 ns after t
 clk edge at 5.35 µs, which is a source breakpoint already, so the short step did not save
 it there. The other four were stopped unfinished after 23 minutes, when that tree was
 dropped. So the breakpoints are not in the deck, and trtol stays at 1.
+
+
+Breakpoints on the clk edges as well (2026-12-24, evening)
+----------------------------------------------------------
+
+The ff_1v26_85 stop of the breakpoint deck came 0.3 ns into a rising clk edge, where the
+step had grown again after the source's own breakpoint at the start of the edge. The deck
+now also places breakpoints 0.1 ns apart over the first 1.9 ns of every clk edge (five
+more idle pulse sources), next to the 1 ns grid from 3 to 18 ns, with ``set xtrtol=7``
+and a 5 ns maximum step.
+
+The 32-level staircase with this deck ran at all five corners at once on the tree of
+4ddbd2f plus the new deck (``signoff sim signoff/polstep.toml staircase --corner C -j 1``,
+2026-12-24 from 20:09, with the model bench and other helpers' runs sharing the eight
+cores, twelve ngspice jobs at the peak):
+
+============  ==========  ============  =======  ==============  ========
+corner        code error  wake          CM       CPU time        wall
+============  ==========  ============  =======  ==============  ========
+tt_1v20_27    0 LSB       4.5002 µs     3.06 mV  2150 s          2443 s
+ss_1v14_85    0 LSB       4.5002 µs     3.15 mV  2079 s          2358 s
+ss_1v14_m40   0 LSB       4.5002 µs     6.06 mV  2233 s          2536 s
+ff_1v26_m40   0 LSB       4.5002 µs     3.66 mV  2265 s          2590 s
+ff_1v26_85    0 LSB       4.5002 µs     5.53 mV  2072 s          2342 s
+============  ==========  ============  =======  ==============  ========
+
+Every corner gave exact codes and the same wake time as the trtol 1 deck. The output
+common mode reads 3.06 mV at tt_1v20_27 and 6.06 mV at ss_1v14_m40, against 3.07 and
+6.13 mV for the trtol 1 wake runs in the table above (an earlier tree). The CI run of 3e686d6 took 83 to 92 minutes of wall time a
+staircase with the trtol 1 deck under a similar load, so the deck now takes about 0.45 of
+that time. It still misses the 12 minute target.
