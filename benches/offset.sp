@@ -29,11 +29,8 @@ vpd pd_s 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 vpdb pdb_s 0 pwl(0 0 100n 0 101n {vdd})
 rpd pd_s pd 100
 rpdb pdb_s pdb 100
-* Preset ends on the first clock edge after the bias has settled. The residue still moves
-* by a few thousandths of an LSB a cycle, so the read comes in the third amplify phase after
-* preset, as it did when preset ended 500 ns later.
-vps preset_s 0 pwl(0 {vdd} 600n {vdd} 601n 0)
-vpsb presetb_s 0 pwl(0 0 600n 0 601n {vdd})
+vps preset_s 0 pwl(0 {vdd} 1100n {vdd} 1101n 0)
+vpsb presetb_s 0 pwl(0 0 1100n 0 1101n {vdd})
 rps preset_s preset 100
 rpsb presetb_s presetb 100
 xbias pd pdb vbn vbnc vbp vbpc vcmref vcm vdd 0 bias
@@ -52,16 +49,12 @@ cin vinn 0 10p
 xchain vinp vinn clk pd preset presetb vrefp vrefn vcm vbn vbnc vbp vbpc vcmref
 + s1p s1n p1 vdd 0 chain
 
-* no .noise in this deck, so the sparse solver is safe here
-.option klu
-
 .control
 set num_threads=1
 save s1p s1n
-* A 10 ns print step lets the step grow between clock edges.
-tran 10n 2350n
+tran 1n 2850n 0 1n
 let vres = s1p - s1n
-meas tran residue find vres at=2340n
+meas tran residue find vres at=2840n
 let offset_lsb = residue/2/(0.6/256)
 print offset_lsb
 .endc

@@ -94,6 +94,14 @@ The largest change is 0.0003 LSB. Over the three samples the offset row read −
 87 s after, so the 60 s aim was not reached. The clock edges now take most of the time
 points, and the three cycles after preset that the residue needs hold seven of them.
 
+In the clean-clone CI run of bc10f0e (2026-12-24, from 21:10) the shorter deck stopped
+with "timestep too small" (trouble with node vdd) in 7 of the 30 mismatch samples at
+tt_1v20_27, at 0.607, 1.107 or 2.107 µs, each about 7 ns after a clk edge where a phase
+starts. That is the stop of the whole-ADC decks with a long print step (doc/notes/
+whole_adc_operating_point.rst), and three samples had not shown it. The offset row was
+then not measured, so the deck went back to its 1 ns print step, preset to 1100 ns and
+read at 2840 ns, as before this change.
+
 Powerdown
 ---------
 
