@@ -123,28 +123,6 @@ def code_error(codes, ideal):
     return int(np.max(np.abs(codes - ideal)))
 
 
-def threshold(vin_at_decision, decisions):
-    """Input level where the decisions change from 0 to 1."""
-    vin = _vector("vin_at_decision", vin_at_decision, 2)
-    decided = _vector("decisions", decisions, 2)
-    if vin.size != decided.size:
-        raise ValueError(f"{vin.size} inputs against {decided.size} decisions")
-    if not np.all((decided == 0) | (decided == 1)):
-        raise ValueError("decisions must be 0 or 1")
-
-    order = np.argsort(vin, kind="stable")
-    vin, decided = vin[order], decided[order]
-    steps = np.flatnonzero(np.diff(decided) != 0)
-    if steps.size == 0:
-        raise ValueError("decisions never change over the input range")
-    if steps.size > 1:
-        raise ValueError(f"decisions change {steps.size} times, not monotonic in input")
-    last_zero = steps[0]
-    if decided[last_zero] != 0:
-        raise ValueError("decisions go from 1 to 0 with rising input")
-    return 0.5 * (vin[last_zero] + vin[last_zero + 1])
-
-
 def settle_error_lsb(time, wave, t_eval, final_value, lsb):
     """Distance of wave(t_eval) from its final value, in LSB."""
     final_value = _scalar("final_value", final_value)

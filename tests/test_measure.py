@@ -164,41 +164,6 @@ def test_code_error_garbled_raises(codes, ideal):
         measure.code_error(codes, ideal)
 
 
-# threshold
-
-def test_threshold_is_the_midpoint_of_the_transition():
-    vin = np.arange(-10, 11) * 1e-3
-    decisions = (vin > 3.5e-3).astype(int)
-    assert measure.threshold(vin, decisions) == pytest.approx(3.5e-3)
-
-
-def test_threshold_sorts_the_input_first():
-    vin = np.array([0.08, 0.07, 0.06, 0.09, 0.05])
-    decisions = np.array([1, 1, 0, 1, 0])
-    assert measure.threshold(vin, decisions) == pytest.approx(0.065)
-
-
-def test_threshold_negative_target_keeps_its_sign():
-    vin = np.linspace(-0.2, 0.0, 201)
-    decisions = vin > -0.0752
-    assert measure.threshold(vin, decisions) == pytest.approx(-0.0755, abs=1e-9)
-
-
-@pytest.mark.parametrize("vin, decisions", [
-    ([0.0, 0.1, 0.2], [0, 0, 0]),
-    ([0.0, 0.1, 0.2], [1, 1, 1]),
-    ([0.0, 0.1, 0.2], [1, 0, 0]),
-    ([0.0, 0.1, 0.2, 0.3], [0, 1, 0, 1]),
-    ([0.0, 0.1], [0, 2]),
-    ([0.0, 0.1, 0.2], [0, 1]),
-    ([], []),
-    ([0.0, np.nan], [0, 1]),
-])
-def test_threshold_without_one_clean_transition_raises(vin, decisions):
-    with pytest.raises(ValueError):
-        measure.threshold(vin, decisions)
-
-
 # settle_error_lsb
 
 def test_settle_error_on_an_exponential_matches_the_analytic_value():
