@@ -91,9 +91,9 @@ alone after that: all 30 gave a figure, and the row read −0.361 to +0.317 LSB 
 
 Two project rows are missed and stand in `signoff/pending` with their attempts:
 loop_output_cm (the OTA's output common mode in the AC loop deck, up to 17.2 mV from vcm
-against 10 mV) and loop_step_overshoot (9.8 % at ss_1v14_m40 against 8.7 %). Neither
-reaches the converter's codes: the staircase reads the output common mode within 6.1 mV
-at the first sample that `ready` vouches for.
+against 10 mV) and loop_step_overshoot (9.8 % at ss_1v14_m40 against 8.7 %). In the
+whole converter the staircase's codes were exact at every corner, and its output common
+mode read within 6.1 mV of vcm at the first sample that `ready` vouches for.
 
 ## Curves
 
