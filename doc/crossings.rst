@@ -251,7 +251,9 @@ Misses, failures and stops
 - ota_headroom is missed at ss_1v14_85_bcs: 28.3 mV against 50 mV, least on ``xmncp`` with
   the output at −0.15 V from vcm (gain 67.3 dB there, 1.3 dB above its row).
 - settling is missed at ff_1v26_85_wcs: 0.2575 LSB against 0.25 LSB (the residue itself is
-  0.073 LSB from ideal there).
+  0.073 LSB from ideal there). This is the schematic stage. With the drawn MDAC stage
+  extracted, settling at this crossing fails by far more: the first-stage residue is
+  still slewing when MDAC2 samples it. No run of ours has given that figure yet.
 - headroom gave no value at two crossings. At ss_1v26_m40 the operating point of the output
   sweep at x = −0.05 V (the third of seven) failed (dynamic and true gmin stepping and source stepping failed, then "Transient
   op failed, timestep too small" and "The operating point could not be simulated
@@ -272,8 +274,8 @@ Misses, failures and stops
   8 periods, preset at 2 and code 179 everywhere.
 
 So at the crossings: loop_output_cm is missed at five of six, ota_headroom at
-ss_1v14_85_bcs and settling at ff_1v26_85_wcs, headroom has no figure at two, and the
-crossings stay open. Every other row that was judged is met at all six.
+ss_1v14_85_bcs and settling at ff_1v26_85_wcs (schematic 0.258 LSB, and far worse with the
+MDAC extracted), headroom has no figure at two, and the crossings stay open. Every other row that was judged is met at all six.
 
 Not run or not finished
 -----------------------

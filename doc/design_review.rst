@@ -230,6 +230,12 @@ Findings of the first circuit's review
      - A pending key with a trailing * also covered the met row codes_typical.
      - Every pending key names exactly one row.
      - signoff/pending.
+   * - C11
+     - medium
+     - The datasheet gave no power-up rule for pd, and settling at ff_1v26_85_wcs was the
+       schematic stage's figure.
+     - Datasheet: hold pd high at power-up. Crossings: extracted, that settling fails.
+     - Documents only.
 
 Departures from the plan
 ------------------------

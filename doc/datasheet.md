@@ -16,7 +16,7 @@ macro raises `ready` within 5 µs, and every code it shows from then on is valid
 | vinp, vinn | in | vcm ± 0.15 V | 0.6 Vpp differential full scale, 200 fF per side |
 | vrefp, vrefn, vcm | in | 0.75, 0.45, 0.60 V | Vref = vrefp − vrefn = 0.3 V, from an external driver with decoupling |
 | clk | in | CMOS, 2 MHz, 50 % | one sample per period |
-| pd | in | CMOS, asynchronous | 1 = power-down: every phase and bias current stops |
+| pd | in | CMOS, asynchronous | 1 = power-down: every phase and bias current stops. Hold pd high while the supplies come up: the wake-up logic has no power-on reset, so `ready` and the CMFB preset are defined only after pd has been high |
 | code[7:0] | out | CMOS | offset binary, registered, 4.5 periods after the sampling instant |
 | ready | out | CMOS | low in power-down and for 8 clk periods after the first rising clk edge that follows the fall of pd |
 
