@@ -1,23 +1,36 @@
-* Resistive-divider latched comparator of the flash, the same circuit as the comparator
-* cell with large devices for matching. Its threshold is (W_ref / W_in) (refp - refn) with
-* two input fingers against one reference finger, so +-Vref/2 with refp and refn on vrefp
-* and vrefn (swapped for the negative one) and 0 with both on one node.
+* Resistive-divider latched comparator of the flash, with large devices for matching. Its
+* threshold is (W_ref / W_in) (refp - refn) with two input fingers against one reference
+* finger, so +-Vref/2 with refp and refn on vrefp and vrefn (swapped for the negative one)
+* and 0 with both on one node.
 
 .subckt flash_comparator inp inn refp refn latch outp outn vdda vssa
 
-* triode input and reference devices
+* triode input and reference devices, sources on vssa
+* Their drains rest at 0 V between decisions, so the channels stay formed and the latch
+* edge moves no channel charge onto MDAC6's outputs.
 * 16 times the comparator cell's area at the same W/L: with 1 um x 0.5 um fingers each
 * flash threshold was 34 mV off at 3 sigma. The flash decides once per 250 ns, so the
 * extra gate charge costs no time
-xmia sa inp ssrc vssa sg13_lv_nmos w=8u l=2u ng=2
-xmib sb inn ssrc vssa sg13_lv_nmos w=8u l=2u ng=2
-* reference finger 3.44 um against 4 um: at L = 2 um a 3.3 um finger put the half
-* threshold 6.5 mV low and a 3.46 um finger 1.2 mV high (tt, no mismatch)
-xmra sa refn ssrc vssa sg13_lv_nmos w=3.44u l=2u
-xmrb sb refp ssrc vssa sg13_lv_nmos w=3.44u l=2u
+xmia da inp vssa vssa sg13_lv_nmos w=8u l=2u ng=2
+xmib db inn vssa vssa sg13_lv_nmos w=8u l=2u ng=2
+* reference finger 4.44 um against 4 um: 4.32 um put the half thresholds 4.1 mV low and
+* 4.4 um 1.2 mV low (tt, no mismatch)
+xmra da refn vssa vssa sg13_lv_nmos w=4.44u l=2u
+xmrb db refp vssa vssa sg13_lv_nmos w=4.44u l=2u
 
-* footer, so that reset draws no current
-xmf ssrc latch vssa vssa sg13_lv_nmos w=8u l=0.13u ng=4
+* one switch a side between the triode pair and the latch, so that reset draws no current
+* The side whose switch conducts first gets a head start, so they are large for matching:
+* with 8u/0.13u switches 1 sigma of one switch's threshold voltage moved the zero
+* threshold by 0.9 mV.
+xmfa sa latchd da vssa sg13_lv_nmos w=16u l=0.25u ng=8
+xmfb sb latchd db vssa sg13_lv_nmos w=16u l=0.25u ng=8
+
+* local latch drivers
+* The reset devices let go one buffer delay before the switches close, and both edges are
+* sharp whatever drives latch. On a shared, slower edge the half thresholds moved by up to
+* 11 mV with the edge rate.
+xlb latchi latch vdda vssa sg13g2_buf_4
+xld latchd latchi vdda vssa sg13g2_buf_4
 
 * cross-coupled latch
 * long devices: with 2u/0.13u the latch's own mismatch was about 12 mV at the input
@@ -29,10 +42,10 @@ xmpb xb xa vdda vdda sg13_lv_pmos w=8u l=1u
 * reset to vdda while latch is low
 * four times the comparator cell's reset devices, for the latch's 0.3 pF gates, so that a
 * 4 ns reset leaves no memory of the last decision
-xmrsa xa latch vdda vdda sg13_lv_pmos w=2u l=0.13u
-xmrsb xb latch vdda vdda sg13_lv_pmos w=2u l=0.13u
-xmrta sa latch vdda vdda sg13_lv_pmos w=1.2u l=0.13u
-xmrtb sb latch vdda vdda sg13_lv_pmos w=1.2u l=0.13u
+xmrsa xa latchi vdda vdda sg13_lv_pmos w=2u l=0.13u
+xmrsb xb latchi vdda vdda sg13_lv_pmos w=2u l=0.13u
+xmrta sa latchi vdda vdda sg13_lv_pmos w=1.2u l=0.13u
+xmrtb sb latchi vdda vdda sg13_lv_pmos w=1.2u l=0.13u
 
 * output inverters
 * side a falls when inp - inn is above the threshold, so outp is the inverse of xa

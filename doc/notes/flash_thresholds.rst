@@ -1,0 +1,69 @@
+Flash thresholds in the converter
+=================================
+
+What we saw
+-----------
+
+The flash bench (``benches/flash.sp``) drives the flash from MDAC6 as the converter does,
+latched by ``p2eb`` from the clock generator with MDAC1, MDAC3 and MDAC5's loads on that
+line. On the flash of e0f45e9 it read the half thresholds at +276.3 and −278.8 mV and the
+zero threshold at −1.6 mV at tt_1v20_27 (``signoff sim signoff/polstep.toml flash``,
+2026-12-25), against ±150 mV. MDAC6's output common mode was 75 mV below vcm 1 ns after the
+latch edge. The comparator bench, which drives each comparator alone from 500 Ω, read the
+same cell within 1.7 mV of its targets.
+
+Cause
+-----
+
+The triode input devices had their sources on a shared footer and their drains reset to
+vdda, so their channels formed on every latch edge. The channel charge came from MDAC6's
+outputs, whose OTA carries a 2.5 µA output branch and cannot follow within the decision.
+The input common mode fell (by 75 mV at tt_1v20_27 in this bench) while the reference
+gates stayed on the stiff reference pins, and the half-scale comparators lost their
+overdrive against the reference devices.
+
+Fix
+---
+
+The triode devices now have their sources on vssa, and a switch on each side joins their
+drains to the latch. Between decisions the drains rest at 0 V, so the channels stay formed
+and the latch edge moves no channel charge onto MDAC6. Each comparator has two local
+buffers on its latch input: the reset devices let go first, then the switches close, both
+on sharp edges.
+
+Two things had to be found on the way, both with the comparator bench at tt_1v20_27:
+
+- With one buffer for the whole flash, the half thresholds in the converter read 139 to
+  149 mV at the five corners, while the comparator bench, with its slower latch edge, put
+  the same cell within 0.3 mV of ±150 mV at tt_1v20_27: the threshold followed the edge
+  rate. The local buffers give the same edge in both benches.
+- With 8u/0.13u switches on the bench's edge, the spread over 30 samples was 4.8 to 9.9 mV
+  at 1 sigma (flash row 24 mV at 3 sigma), because the side whose switch conducts first
+  gets a head start. 16u/0.5u switches cut that, but 3 of 30 searches then stopped short
+  of the post's resolution. 16u/0.25u behind the buffers gave 3.06, 2.55 and 2.73 mV
+  (half positive, half negative, zero; 29 samples, one stopped as below), against 2.75,
+  2.90 and 2.57 mV before.
+
+Results of the fixed cell (4.44 µm reference finger):
+
+=============  ==============  ==============  ==========  ============
+Corner         +Vref/2 (mV)    −Vref/2 (mV)    zero (mV)   error (mV)
+=============  ==============  ==============  ==========  ============
+tt_1v20_27     148.91          −150.95         −1.57       1.57
+ss_1v14_85     150.72          −153.21         −1.54       3.21
+ss_1v14_m40    146.16          −146.14         −1.56       3.86
+ff_1v26_m40    146.70          −146.61         −0.95       3.39
+ff_1v26_85     151.20          −153.62         −1.02       3.62
+=============  ==============  ==============  ==========  ============
+
+Open
+----
+
+- One of the 30 comparator-bench samples at tt_1v20_27 (sample 13, zero comparator)
+  stopped with a 0.104 mV bracket, over the post's 0.1 mV resolution, so the
+  flash_threshold row would read "not measured" as the cell stands.
+- The model does not yet take its flash thresholds from the flash bench (branch ``hm``),
+  and the bench and the model's converter runs together add about 25 and over 100
+  CPU-minutes to CI, which already took 7024 s of its 7200 s.
+- Not run on the fixed cell: loop, powerdown, phases, staircase, the model, and the
+  crossings.
