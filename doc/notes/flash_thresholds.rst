@@ -65,5 +65,14 @@ Open
 - The model does not yet take its flash thresholds from the flash bench (branch ``hm``),
   and the bench and the model's converter runs together add about 25 and over 100
   CPU-minutes to CI, which already took 7024 s of its 7200 s.
-- Not run on the fixed cell: loop, powerdown, phases, staircase, the model, and the
-  crossings.
+- Power-down current at ff_1v26_85 is 2.57 µA against 2 µA (1.67 µA before). An operating
+  point of the three comparators alone in reset at ff_1v26_85 draws 958 nA against 60 nA
+  for the old cell. 119 nA of it is the six buf_4, and most of the rest leaks through the
+  16u/0.25u switches (sa at vdda, da at 0 V) into the triode pair: with 16u/0.13u ng=8
+  switches the three comparators draw 346 nA, with 16u/0.25u ng=1 2049 nA, so the
+  leakage follows the finger count and is lowest at the shortest length.
+- The loop bench on the fixed cell met loop_output_cm at ss_1v14_m40 (3.64 mV) and
+  ff_1v26_85 (4.23 mV), against 17.2 mV and 11.8 to 17.2 mV before, because the latch edge
+  no longer kicks MDAC6's outputs. loop_step_overshoot stays at 9.9 % at ss_1v14_m40.
+- Not run on the fixed cell: phases, the model, the crossings, and the loop, powerdown and
+  staircase at the other corners.
