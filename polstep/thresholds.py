@@ -1,4 +1,4 @@
-"""The fifteen comparator thresholds of the converter, for the real-number model."""
+"""Comparator thresholds from isolated searches, for the real-number model."""
 
 import os
 import re
@@ -6,11 +6,15 @@ import shutil
 import subprocess
 from pathlib import Path
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "model" / "thresholds.sp"
+DECKS = Path(__file__).resolve().parent.parent / "benches" / "model"
 
-# deck order of the searched comparators, as the model's parameter names
+# deck order of the searched comparators: the model's parameter names for the MDACs, and
+# for the flash the targets of benches/flash.sp that the isolated thresholds seed
 NAMES = [f"mdac{stage}_threshold_{side}" for stage in range(1, 7) for side in ("low", "high")]
-NAMES += ["flash_threshold_low", "flash_threshold_mid", "flash_threshold_high"]
+SEARCHES = {
+    "thresholds": NAMES,
+    "flash_isolated": ["target_neg", "target_zero", "target_pos"],
+}
 
 # time-out of the whole search, a guard against a hung simulator only
 RUN_LIMIT_S = 900
@@ -28,15 +32,15 @@ def spiceinit():
     return path
 
 
-def write_deck(workdir, header, netlist):
-    body = DECK.read_text().splitlines()
+def write_deck(workdir, header, netlist, search="thresholds"):
+    body = (DECKS / f"{search}.sp").read_text().splitlines()
     lines = [body[0], f".include {header}", f".include {netlist}"] + body[1:]
-    deck = workdir / "thresholds.sp"
+    deck = workdir / f"{search}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
 
 
-def parse(log):
+def parse(log, names=NAMES):
     ends = re.search(r"^bad_ends\s*=\s*(\S+)", log, re.M)
     if not ends:
         raise ThresholdError("the search printed no end check")
@@ -47,36 +51,40 @@ def parse(log):
     values = {}
     for index, threshold, _ in rows:
         values[int(index)] = float(threshold) * 1e-3
-    if sorted(values) != list(range(len(NAMES))):
-        raise ThresholdError(f"expected {len(NAMES)} thresholds, read {len(values)}")
-    return {name: values[index] for index, name in enumerate(NAMES)}
+    if sorted(values) != list(range(len(names))):
+        raise ThresholdError(f"expected {len(names)} thresholds, read {len(values)}")
+    return {name: values[index] for index, name in enumerate(names)}
 
 
-def measure(workdir, header, netlist):
-    """Runs the bisection deck on the cells of `netlist` and returns volts by parameter name."""
+def measure(workdir, header, netlist, search="thresholds"):
+    """Runs benches/model/SEARCH.sp on the cells of `netlist` and returns volts by name."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit(), workdir / ".spiceinit")
-    deck = write_deck(workdir, header, netlist)
+    deck = write_deck(workdir, header, netlist, search)
 
     environment = dict(os.environ, PDK="ihp-sg13g2")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, env=environment,
                                 capture_output=True, text=True, timeout=RUN_LIMIT_S)
     except subprocess.TimeoutExpired:
-        raise ThresholdError(f"the threshold search ran past {RUN_LIMIT_S} s") from None
+        raise ThresholdError(f"{search}: the threshold search ran past {RUN_LIMIT_S} s") from None
     log = result.stdout + result.stderr
-    (workdir / "thresholds.log").write_text(log)
+    (workdir / f"{search}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^(Error|ERROR)", log, re.M):
-        raise ThresholdError(f"ngspice failed on {deck} (exit {result.returncode}), see thresholds.log")
-    return parse(log)
+        raise ThresholdError(f"ngspice failed on {deck} (exit {result.returncode}), see {search}.log")
+    try:
+        return parse(log, SEARCHES[search])
+    except ThresholdError as error:
+        raise ThresholdError(f"{search}: {error}") from None
 
 
 if __name__ == "__main__":
     import sys
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    found = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    for name, value in found.items():
-        print(f"{name}_mv = {value * 1e3:.3f}")
+    for search in SEARCHES:
+        found = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], search)
+        for name, value in found.items():
+            print(f"{name}_mv = {value * 1e3:.3f}")
     sys.exit(0)

@@ -1,7 +1,8 @@
-model thresholds: the fifteen comparators of the converter, each found by bisection
+model thresholds: the twelve MDAC comparators of the converter, each found by bisection
 
-* comparator and flash_comparator come from the cell netlist that polstep/thresholds.py
-* places ahead of this deck, with the kit's models and the corner
+* comparator comes from the cell netlist that polstep/thresholds.py places ahead of this
+* deck, with the kit's models and the corner. The flash thresholds come from the converter
+* deck benches/flash.sp.
 * Each comparator tracks its own threshold in one transient, as a successive-approximation
 * search in the circuit: after every decision its input steps toward the threshold by a step
 * that halves each cycle, so after n cycles the input sits within step0 / 2^(n-1) of it.
@@ -69,23 +70,6 @@ xs4 q6 q7 latch window step vrefp vrefn vdd 0 mdac_pair
 xs5 q8 q9 latch window step vrefp vrefn vdd 0 mdac_pair
 xs6 q10 q11 latch window step vrefp vrefn vdd 0 mdac_pair
 
-* flash comparators at -Vref/2, 0 and +Vref/2, wired as in the flash
-xn12 d12 q12 window step vdd search_node target={-vref/2}
-xn13 d13 q13 window step vdd search_node target=0
-xn14 d14 q14 window step vdd search_node target={vref/2}
-xdf0 inf0 innf0 d12 search_drive
-xdf1 inf1 innf1 d13 search_drive
-xdf2 inf2 innf2 d14 search_drive
-xf0 inf0 innf0 vrefn vrefp latch q12 f0n vdd 0 flash_comparator
-xf1 inf1 innf1 vrefp vrefp latch q13 f1n vdd 0 flash_comparator
-xf2 inf2 innf2 vrefp vrefn latch q14 f2n vdd 0 flash_comparator
-xlf0 q12 vdd 0 load_inv
-xlf1 f0n vdd 0 load_inv
-xlf2 q13 vdd 0 load_inv
-xlf3 f1n vdd 0 load_inv
-xlf4 q14 vdd 0 load_inv
-xlf5 f2n vdd 0 load_inv
-
 .csparam tstop={cycles*cycle}
 .csparam reach={2*step0*(1-pow(2, -cycles))}
 .csparam vrefc={vref}
@@ -93,13 +77,12 @@ xlf5 f2n vdd 0 load_inv
 .control
 set num_threads=1
 save xs1.dl xs1.dh xs2.dl xs2.dh xs3.dl xs3.dh xs4.dl xs4.dh xs5.dl xs5.dh xs6.dl xs6.dh
-+ d12 d13 d14
 tran 0.25n $&tstop 0 0.25n
 * results go to the const plot, so that they print without the transient's time scale
 set result = $curplot
 setplot const
 let last = length({$result}.time) - 1
-let threshold = vector(15)*0
+let threshold = vector(12)*0
 let threshold[0] = {$result}.xs1.dl[last]
 let threshold[1] = {$result}.xs1.dh[last]
 let threshold[2] = {$result}.xs2.dl[last]
@@ -112,10 +95,7 @@ let threshold[8] = {$result}.xs5.dl[last]
 let threshold[9] = {$result}.xs5.dh[last]
 let threshold[10] = {$result}.xs6.dl[last]
 let threshold[11] = {$result}.xs6.dh[last]
-let threshold[12] = {$result}.d12[last]
-let threshold[13] = {$result}.d13[last]
-let threshold[14] = {$result}.d14[last]
-let target = vector(15)*0
+let target = vector(12)*0
 let target[0] = -vrefc/4
 let target[1] = vrefc/4
 let target[2] = -vrefc/4
@@ -128,13 +108,10 @@ let target[8] = -vrefc/4
 let target[9] = vrefc/4
 let target[10] = -vrefc/4
 let target[11] = vrefc/4
-let target[12] = -vrefc/2
-let target[13] = 0
-let target[14] = vrefc/2
 
 * a search that ran into the end of its reach found no threshold
 let at_end = abs(threshold - target) gt 0.95*reach
-let bad_ends = 15*mean(at_end)
+let bad_ends = 12*mean(at_end)
 print bad_ends
 let threshold_mv = threshold*1000
 let error_mv = (threshold - target)*1000

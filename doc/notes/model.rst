@@ -22,12 +22,25 @@ prints the largest DNL and INL and the SNDR. On the nominal parameters it prints
 Block runs
 ----------
 
-The model bench (``python3 -m polstep.model_bench``) takes its parameters from three decks
-in ``benches/model`` at the corner and mismatch sample of the run. ``loops.sp`` freezes the
-SHA in hold and MDAC1 in amplify after a settled transient and reads gain, Cs/Cf and noise
-from AC and noise analyses. ``step.sp`` runs the converter's SHA, MDAC1 and MDAC2 through a
-zero sample and a 0.29 V step and gives the offsets, tau and the slew rate. ``thresholds.sp``
-finds the fifteen comparator thresholds by a search in the circuit.
+The model bench (``python3 -m polstep.model_bench``) takes its parameters from decks in
+``benches/model`` and from the flash bench's deck, all at the corner and mismatch sample of
+the run. ``loops.sp`` freezes the SHA in hold and MDAC1 in amplify after a settled transient
+and reads gain, Cs/Cf and noise from AC and noise analyses. ``step.sp`` runs the converter's
+SHA, MDAC1 and MDAC2 through a zero sample and a 0.29 V step and gives the offsets, tau and
+the slew rate. ``thresholds.sp`` finds the twelve MDAC comparator thresholds by a search in
+the circuit, each comparator alone from an ideal 500 ohm source.
+
+The flash thresholds come from ``benches/flash.sp``, the deck of the ``flash`` bench, in
+which MDAC6 drives the flash and the clock generator latches it. The comparators' kick on
+MDAC6's outputs moves the thresholds there. With the present flash comparator the half-scale
+thresholds sit near ±277 mV in the converter against ±150 mV alone, so an isolated search
+is not enough. The bench searches the three flash comparators alone first
+(``flash_isolated.sp``, about 2 s), then runs its own copy of the flash deck with each
+search starting on the isolated threshold and taking 5 decisions from 20 mV down to 1.25 mV,
+from the first cycle after the CMFB preset. This reaches ±38.75 mV, reads each threshold
+within 2.5 mV and takes about 2 CPU minutes at tt_1v20_27. A search that ends on the end of
+its reach (``at_end`` above 0) stops the bench. Every deck draws its own mismatch, so the
+isolated thresholds follow the corner but not the sample's flash.
 
 The loop deck's blocks are the project's ``sha`` and ``mdac`` (from the cell netlist if it
 defines them, else from ``spice/``), copied under new names by ``polstep/model_params.py``.
