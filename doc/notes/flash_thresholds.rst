@@ -74,5 +74,12 @@ Open
 - The loop bench on the fixed cell met loop_output_cm at ss_1v14_m40 (3.64 mV) and
   ff_1v26_85 (4.23 mV), against 17.2 mV and 11.8 to 17.2 mV before, because the latch edge
   no longer kicks MDAC6's outputs. loop_step_overshoot stays at 9.9 % at ss_1v14_m40.
-- Not run on the fixed cell: phases, the model, the crossings, and the loop, powerdown and
-  staircase at the other corners.
+- The staircase on the fixed cell at tt_1v20_27 gave every code exact, wake 4.50 µs,
+  0.256 mW and wake_common_mode 3.83 mV.
+- The model's converter runs (branch ``hm``, merged here) were tried on an earlier form of
+  the cell (8u/0.13u switches on the shared edge, 4.1 µm finger), not on this one. On the
+  cell of e0f45e9 they stop as they should (half thresholds beyond +188 mV). On that
+  earlier form they gave dnl 0.079 LSB at tt_1v20_27 and 0.049 LSB at ss_1v14_m40, but one
+  of two mismatch samples put the zero threshold near −45 mV in the converter.
+- Not run on the fixed cell: phases, the model, the crossings, the comparator bench at the
+  other corners, and the loop, powerdown and staircase at the other corners.
