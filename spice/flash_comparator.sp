@@ -18,12 +18,16 @@ xmib db inn vssa vssa sg13_lv_nmos w=8u l=2u ng=2
 xmra da refn vssa vssa sg13_lv_nmos w=4.44u l=2u
 xmrb db refp vssa vssa sg13_lv_nmos w=4.44u l=2u
 
-* one switch a side between the triode pair and the latch, so that reset draws no current
+* two stacked switches a side between the triode pair and the latch, so that reset draws
+* no current
 * The side whose switch conducts first gets a head start, so they are large for matching:
 * with 8u/0.13u switches 1 sigma of one switch's threshold voltage moved the zero
-* threshold by 0.9 mV.
-xmfa sa latchd da vssa sg13_lv_nmos w=16u l=0.25u ng=8
-xmfb sb latchd db vssa sg13_lv_nmos w=16u l=0.25u ng=8
+* threshold by 0.9 mV. Stacked because in power-down sa sits at vdda and da at 0 V: one
+* 16u/0.25u switch leaked 280 nA at ff_1v26_85, the stack 23 nA.
+xmfa sa latchd ma vssa sg13_lv_nmos w=16u l=0.13u ng=8
+xmfc ma latchd da vssa sg13_lv_nmos w=16u l=0.13u ng=8
+xmfb sb latchd mb vssa sg13_lv_nmos w=16u l=0.13u ng=8
+xmfd mb latchd db vssa sg13_lv_nmos w=16u l=0.13u ng=8
 
 * local latch drivers
 * The reset devices let go one buffer delay before the switches close, and both edges are
