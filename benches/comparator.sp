@@ -6,7 +6,7 @@ comparator thresholds: each variant searches its own threshold around its target
 * the target and, after every decision, steps toward the threshold by a step that halves
 * each cycle: 40 mV, 20 mV and so on, so the search reaches +-80 mV around the target and
 * the last of 13 decisions brackets the threshold within 0.02 mV.
-.param vref=0.3 vcmv=0.6 step0=40m cycle=10n cycles=13 tfirst=20n
+.param vref=0.3 vcmv=0.6 step0=40m cycle=20n cycles=13 tfirst=20n
 .param tstop={tfirst+cycles*cycle}
 
 * supplies, and references through a 50 ohm driver with the board's 1 nF decoupling
@@ -21,7 +21,10 @@ crp vrefp 0 1n
 crn vrefn 0 1n
 
 * latch clock, 0.5 ns edges through 100 ohm, 6 ns high
-vlat latch_s 0 pulse(0 {vdd} {tfirst} 0.5n 0.5n 6n {cycle})
+* Both clocks give one decision ahead of the search, which the post skips: after the long
+* reset of the operating point the first decision of a flash comparator fell 0.15 mV from
+* the later ones (tt_1v20_27, one mismatch sample).
+vlat latch_s 0 pulse(0 {vdd} {tfirst-cycle} 0.5n 0.5n 6n {cycle})
 rlat latch_s latch 100
 
 * A decision is read 5 ns after the latch crosses half supply, 0.265 ns into its edge, so a
@@ -30,6 +33,16 @@ rlat latch_s latch 100
 * came during it, and such partial steps can stall the search short of its resolution.
 vwin window 0 pulse(0 1 {tfirst+5.265n-0.02n} 0.01n 0.01n 0.02n {cycle})
 bstep step 0 v={step0*pow(2, -floor((time-tfirst)/cycle))*(time > tfirst)}
+
+* flash clock: 14 ns high, read 12 ns after the edge
+* In the converter the flash latches once a period and the logic takes its outputs about
+* 240 ns later. Within 0.2 mV of the threshold its large latch takes about 5 ns to decide,
+* and at 5 ns those decisions were read half made. Both clocks rise together: with the
+* flash on a 20 ns cycle and the MDAC comparators on 10 ns, the flash's edges on the shared
+* references moved an MDAC comparator's decisions by 0.12 mV from cycle to cycle.
+vlatf latchf_s 0 pulse(0 {vdd} {tfirst-cycle} 0.5n 0.5n 14n {cycle})
+rlatf latchf_s latchf 100
+vwinf windowf 0 pulse(0 1 {tfirst+12.265n-0.02n} 0.01n 0.01n 0.02n {cycle})
 
 * The search node holds the input relative to the target on 1 pF, which the window charges
 * by one step, down after a 1 and up after a 0. The 1 Tohm only gives the operating point
@@ -50,9 +63,9 @@ rn ns n 500
 
 xsqp dqp qqp window step vdd search_node
 xsqn dqn qqn window step vdd search_node
-xshp dhp qhp window step vdd search_node
-xshn dhn qhn window step vdd search_node
-xsz dz qz window step vdd search_node
+xshp dhp qhp windowf step vdd search_node
+xshn dhn qhn windowf step vdd search_node
+xsz dz qz windowf step vdd search_node
 
 xdqp inqp innqp dqp search_drive target={vref/4}
 xdqn inqn innqn dqn search_drive target={-vref/4}
@@ -63,9 +76,9 @@ xdz inz innz dz search_drive target=0
 * variants
 xqp inqp innqp vrefp vrefn latch qqp qqpn vdd 0 comparator
 xqn inqn innqn vrefn vrefp latch qqn qqnn vdd 0 comparator
-xhp inhp innhp vrefp vrefn latch qhp qhpn vdd 0 flash_comparator
-xhn inhn innhn vrefn vrefp latch qhn qhnn vdd 0 flash_comparator
-xz inz innz vrefp vrefp latch qz qzn vdd 0 flash_comparator
+xhp inhp innhp vrefp vrefn latchf qhp qhpn vdd 0 flash_comparator
+xhn inhn innhn vrefn vrefp latchf qhn qhnn vdd 0 flash_comparator
+xz inz innz vrefp vrefp latchf qz qzn vdd 0 flash_comparator
 
 * next stage: one inverter and a wire on each output
 .subckt load_inv a vdda vssa
@@ -89,7 +102,7 @@ xl10 qzn vdd 0 load_inv
 
 .control
 set num_threads=1
-save latch dqp dqn dhp dhn dz qqp qqn qhp qhn qz vsup#branch
+save latch latchf dqp dqn dhp dhn dz qqp qqn qhp qhn qz vsup#branch
 tran 0.1n $&tstop 0 0.2n
 * supply current, averaged over time across the latch cycles
 let isup = -vsup#branch*1e6
@@ -106,7 +119,9 @@ let q_half_n = qhn
 let q_zero = qz
 set wr_singlescale
 set wr_vecnames
-wrdata comparator.dat latch d_quarter_p d_quarter_n d_half_p d_half_n d_zero
+let search_start_ns = $&tfirst*1e9
+print search_start_ns
+wrdata comparator.dat latch latchf d_quarter_p d_quarter_n d_half_p d_half_n d_zero
 + q_quarter_p q_quarter_n q_half_p q_half_n q_zero
 .endc
 .end

@@ -23,6 +23,7 @@ COMPARATOR_FIGURES = {
 FLASH = ("half_p", "half_n", "zero")
 
 DECISION_TIME = 5e-9
+FLASH_DECISION_TIME = 12e-9
 SEARCH_CYCLES = 13
 SEARCH_RESOLUTION = 0.1e-3
 SETTLE_TIME = 220e-9
@@ -125,36 +126,48 @@ def search_threshold(vin, decisions, path, name):
     return 0.5 * (lowest_taken + highest_missed)
 
 
+def latch_reads(time, latch, decision_time, search_start, path, name):
+    """Start and read time of the search's latch pulses on one clock."""
+    level = 0.5 * latch.max()
+    rises = crossings(time, latch, level, name)
+    falls = crossings(time, latch, level, name, rising=False)
+
+    starts, reads = [], []
+    for fall in falls:
+        earlier = rises[rises < fall]
+        if earlier.size == 0 or earlier[-1] < search_start:
+            continue
+        start = earlier[-1]
+        if start + decision_time >= fall:
+            raise PostError(f"{path}: {name} pulse at {start:g} s ends before the decision is read")
+        starts.append(start)
+        reads.append(start + decision_time)
+    if len(reads) < SEARCH_CYCLES:
+        raise PostError(f"{path}: {len(reads)} {name} pulses from {search_start:g} s, "
+                        f"fewer than the search's {SEARCH_CYCLES}")
+    return starts[:SEARCH_CYCLES], reads[:SEARCH_CYCLES]
+
+
 def comparator(folder):
     path = folder / "comparator.dat"
     table = read_table(path)
     time = time_column(table, path)
-    latch = column(table, "latch", path)
+    search_start = log_value(folder / "run.log", "search_start_ns") * 1e-9
     inputs = {name: column(table, f"d_{name}", path) for name in COMPARATOR_FIGURES}
     outputs = {name: column(table, f"q_{name}", path) for name in COMPARATOR_FIGURES}
 
-    level = 0.5 * latch.max()
-    rises = crossings(time, latch, level, "latch")
-    falls = crossings(time, latch, level, "latch", rising=False)
-
-    # Latch pulses, each read a fixed time after it rises
-    starts, reads = [], []
-    for fall in falls:
-        earlier = rises[rises < fall]
-        if earlier.size == 0:
-            continue
-        start = earlier[-1]
-        if start + DECISION_TIME >= fall:
-            raise PostError(f"{path}: latch pulse at {start:g} s ends before the decision is read")
-        starts.append(start)
-        reads.append(start + DECISION_TIME)
-    if len(reads) < SEARCH_CYCLES:
-        raise PostError(f"{path}: {len(reads)} latch pulses, fewer than the search's {SEARCH_CYCLES}")
+    # The flash variants run on a slower clock of their own, read later.
+    clocks = {}
+    for clock, decision_time in (("latch", DECISION_TIME), ("latchf", FLASH_DECISION_TIME)):
+        latch = column(table, clock, path)
+        clocks[clock] = (0.5 * latch.max(),
+                         *latch_reads(time, latch, decision_time, search_start, path, clock))
 
     figures = {}
     errors = {}
     # Each variant's search input is relative to its own target, so its threshold is the error.
     for name in COMPARATOR_FIGURES:
+        level, starts, reads = clocks["latchf" if name in FLASH else "latch"]
         vin = measure.sample(time, inputs[name], starts)
         decisions = measure.sample(time, outputs[name], reads) > level
         errors[name] = search_threshold(vin, decisions, path, name) * 1e3

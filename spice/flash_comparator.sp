@@ -13,10 +13,11 @@
 * extra gate charge costs no time
 xmia da inp vssa vssa sg13_lv_nmos w=8u l=2u ng=2
 xmib db inn vssa vssa sg13_lv_nmos w=8u l=2u ng=2
-* reference finger 4.44 um against 4 um: 4.32 um put the half thresholds 4.1 mV low and
-* 4.4 um 1.2 mV low (tt, no mismatch)
-xmra da refn vssa vssa sg13_lv_nmos w=4.44u l=2u
-xmrb db refp vssa vssa sg13_lv_nmos w=4.44u l=2u
+* reference finger 4.38 um against 4 um, set with MDAC6 driving the flash: there 4.44 um
+* put the half thresholds at +151.0 and -153.5 mV, 4.38 um at +148.9 and -151.0 mV
+* (tt_1v20_27, no mismatch)
+xmra da refn vssa vssa sg13_lv_nmos w=4.38u l=2u
+xmrb db refp vssa vssa sg13_lv_nmos w=4.38u l=2u
 
 * two stacked switches a side between the triode pair and the latch, so that reset draws
 * no current

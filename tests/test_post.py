@@ -75,8 +75,11 @@ def drop(folder, name, column):
 
 # comparator
 
-LATCH_PERIOD = 10e-9
-LATCH_HIGH = 6e-9
+# two clocks as in the bench, each with one pulse ahead of the search: (period, high time,
+# read time) of the MDAC comparators' and of the flash's
+CLOCKS = {"latch": (20e-9, 6e-9, 5e-9), "latchf": (20e-9, 14e-9, 12e-9)}
+FLASH = ("half_p", "half_n", "zero")
+WARM_DELAY = 1e-9
 SEARCH = (0.04, 13, 20e-9)
 # each variant's threshold relative to its own target, as the bench's search inputs are
 TRUE_THRESHOLDS = {"quarter_p": 0.004, "quarter_n": -0.006, "half_p": 0.009,
@@ -84,35 +87,42 @@ TRUE_THRESHOLDS = {"quarter_p": 0.004, "quarter_n": -0.006, "half_p": 0.009,
 
 
 def comparator_case(folder, thresholds=TRUE_THRESHOLDS, vdd=1.2, decision_time=1e-9,
-                    cycles=SEARCH[1], flipped=()):
+                    cycles=SEARCH[1], flipped=(), search_start=SEARCH[2]):
     """A search as the bench runs it; in a cycle listed in flipped the output read disagrees
     with the step that the search took."""
     step0, _, first = SEARCH
-    rises = first + LATCH_PERIOD * np.arange(cycles)
-    latch = []
+    signals = {}
+    for clock, (period, high, _) in CLOCKS.items():
+        rises = np.concatenate(([first - period + WARM_DELAY], first + period * np.arange(cycles)))
+        edges = [edge for rise in rises for edge in ((rise, vdd), (rise + high, 0.0))]
+        signals[clock] = steps(0.0, edges, 0.2e-9)
     inputs = {name: [] for name in thresholds}
     outputs = {name: [] for name in thresholds}
     points = {name: [] for name in thresholds}
-    level = dict.fromkeys(thresholds, 0.0)
-    for cycle, rise in enumerate(rises):
-        fall = rise + LATCH_HIGH
-        latch += [(rise, vdd), (fall, 0.0)]
-        for name, threshold in thresholds.items():
-            taken = level[name] > threshold
+    for name, threshold in thresholds.items():
+        period, high, read = CLOCKS["latchf" if name in FLASH else "latch"]
+        level = 0.0
+        # the pulse ahead of the search decides "taken" at 0 V, below the thresholds of
+        # quarter_p, half_p and zero
+        warm = first - period + WARM_DELAY
+        outputs[name] += [(warm + decision_time, vdd), (warm + high, 0.0)]
+        for cycle in range(cycles):
+            rise = first + period * cycle
+            taken = level > threshold
             # a decision slower than the read counts as not taken by the search as well
-            taken = taken and decision_time < 5e-9
+            taken = taken and decision_time < read
             shown = taken != (cycle in flipped)
-            points[name].append((level[name], shown))
-            outputs[name] += [(rise + decision_time, vdd if shown else 0.0), (fall, 0.0)]
-            level[name] += -step0 * 2.0**-cycle if taken else step0 * 2.0**-cycle
-            inputs[name].append((rise + 5.25e-9, level[name]))
-    end = first + LATCH_PERIOD * cycles
-    signals = {"latch": steps(0.0, latch, 0.2e-9)}
+            points[name].append((level, shown))
+            outputs[name] += [(rise + decision_time, vdd if shown else 0.0), (rise + high, 0.0)]
+            level += -step0 * 2.0**-cycle if taken else step0 * 2.0**-cycle
+            inputs[name].append((rise + read + 0.25e-9, level))
+    end = first + CLOCKS["latchf"][0] * cycles
     for name in thresholds:
         signals[f"d_{name}"] = steps(0.0, inputs[name], 0.1e-9)
     for name in thresholds:
         signals[f"q_{name}"] = steps(0.0, outputs[name], 0.2e-9)
-    write_record(folder, "comparator.dat", signals, end)
+    log = f"search_start_ns = {search_start * 1e9:g}\n"
+    write_record(folder, "comparator.dat", signals, end, log=log)
     return points
 
 
@@ -176,6 +186,23 @@ def test_comparator_short_search_fails(tmp_path):
 
 def test_comparator_unconverged_search_fails(tmp_path):
     comparator_case(tmp_path, flipped=(3,))
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "did not converge" in error
+
+
+def test_comparator_without_search_start_fails(tmp_path):
+    comparator_case(tmp_path)
+    (tmp_path / "run.log").write_text("")
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code != 0 and "search_start_ns" in error
+
+
+def test_comparator_flash_pulse_ahead_of_the_search_is_not_read(tmp_path):
+    # read, the pulses ahead of the search would put a "taken" at 0 V below three thresholds
+    comparator_case(tmp_path)
+    code, figures, error = run_post("comparator", tmp_path)
+    assert code == 0, error
+    comparator_case(tmp_path, search_start=0.0)
     code, figures, error = run_post("comparator", tmp_path)
     assert code != 0 and "did not converge" in error
 
