@@ -267,6 +267,14 @@ xhl11 xm6sl.xc1.xa hold
 xhl12 xm6sl.xc1.xb hold
 xhl13 xm6sl.xc2.xa hold
 xhl14 xm6sl.xc2.xb hold
+* the middle nodes of the stacked latch switches of the resetting flash, which only off
+* switches hold: without these the first operating point failed at ss_1v14_m40
+xhm1 xm6l.xc0.ma hold
+xhm2 xm6l.xc0.mb hold
+xhm3 xm6l.xc1.ma hold
+xhm4 xm6l.xc1.mb hold
+xhm5 xm6l.xc2.ma hold
+xhm6 xm6l.xc2.mb hold
 
 * CM loop-gain injection, in parallel with the CMFB half of the tail: with that device's gm
 * from the operating point, T = -gm v(cmfb) / (1 + gm v(cmfb)). The CM loop closes inside the
@@ -352,7 +360,7 @@ foreach stage $stages
 end
 
 * hold sources to the final values
-set holds = ( xhs1 xhs2 xhs3 xhs4 xhs5 xhs6 xhs7 xhs8 xh11 xh12 xh13 xh14 xh15 xh16 xh17 xh18 xh19 xh10 xh61 xh62 xh63 xh64 xh65 xh66 xh67 xht1 xht2 xht3 xht4 xht5 xht6 xht7 xht8 xht9 xhl01 xhl02 xhl03 xhl04 xhl05 xhl06 xhl07 xhl08 xhl09 xhl10 xhl11 xhl12 xhl13 xhl14 )
+set holds = ( xhs1 xhs2 xhs3 xhs4 xhs5 xhs6 xhs7 xhs8 xh11 xh12 xh13 xh14 xh15 xh16 xh17 xh18 xh19 xh10 xh61 xh62 xh63 xh64 xh65 xh66 xh67 xht1 xht2 xht3 xht4 xht5 xht6 xht7 xht8 xht9 xhl01 xhl02 xhl03 xhl04 xhl05 xhl06 xhl07 xhl08 xhl09 xhl10 xhl11 xhl12 xhl13 xhl14 xhm1 xhm2 xhm3 xhm4 xhm5 xhm6 )
 foreach hold $holds
   let trace = v({$hold}.sense)
   let value = trace[length(trace) - 1]

@@ -245,9 +245,11 @@ Misses, failures and stops
 --------------------------
 
 - loop_output_cm is missed at five of the six crossings (7.9 to 14.3 mV against 10 mV),
-  as at the five sign-off corners (pending row loop_output_cm). The worst stage is MDAC6
-  amplifying into the flash (``xm6s``, +10.4 to +14.3 mV) at four of them, but at
-  ss_1v14_85_bcs it is MDAC6 in its other configuration (``xm6``, −12.9 mV).
+  as it was then at the five sign-off corners. The worst stage is MDAC6 amplifying into
+  the flash (``xm6s``, +10.4 to +14.3 mV) at four of them, but at ss_1v14_85_bcs it is
+  MDAC6 in its other configuration (``xm6``, −12.9 mV). The flash comparator of 39386d1
+  no longer kicks MDAC6's outputs, and the loop bench on it read 2.1 to 4.2 mV at the five
+  sign-off corners (``doc/notes/flash_thresholds.rst``). The crossings were not rerun.
 - ota_headroom is missed at ss_1v14_85_bcs: 28.3 mV against 50 mV, least on ``xmncp`` with
   the output at −0.15 V from vcm (gain 67.3 dB there, 1.3 dB above its row).
 - settling is missed at ff_1v26_85_wcs: 0.2575 LSB against 0.25 LSB (the residue itself is

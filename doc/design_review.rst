@@ -236,6 +236,14 @@ Findings of the first circuit's review
        schematic stage's figure.
      - Datasheet: hold pd high at power-up. Crossings: extracted, that settling fails.
      - Documents only.
+   * - C12
+     - high
+     - In the converter the flash's half-scale comparators decided at ±276 mV: their
+       latch edge drew channel charge from MDAC6's outputs, and no bench drove the flash
+       from MDAC6.
+     - Triode sources on vssa, stacked switches to the latch, local latch buffers. The
+       model takes the flash thresholds from the converter deck.
+     - ``flash`` in CI (row flash_threshold_converter); ``model`` (dnl).
 
 Departures from the plan
 ------------------------

@@ -58,6 +58,14 @@ The twins' charge reaches the inputs during the decision, and the part of it tha
 the input difference changes with the corner. At ff_1v26_85 that would leave the flash
 with about 17 mV at 3 sigma, and every flash error is DNL at the output, while the CM
 error it removes costs MDAC6's OTA some of its swing margin only. We kept the flash as it
-was. loop_output_cm stays unmet and listed in signoff/pending. A fix that keeps the kick
-away from the CMFB needs the transfer switches to open before the flash decides, which
-means an early amplify phase at the MDAC's pins, or an input stage in front of the flash.
+was.
+
+Outcome
+-------
+
+The kick was later removed at its source. The flash comparator of 39386d1 keeps its triode
+channels formed between decisions and joins them to the latch through switches
+(``doc/notes/flash_thresholds.rst``), so the latch edge moves no channel charge onto
+MDAC6. With it the loop bench read loop_output_cm at 2.1 to 4.2 mV at the five corners
+(``signoff sim signoff/polstep.toml loop``, 2026-12-25), and the row left
+``signoff/pending``.

@@ -31,16 +31,23 @@ the slew rate. ``thresholds.sp`` finds the twelve MDAC comparator thresholds by 
 the circuit, each comparator alone from an ideal 500 ohm source.
 
 The flash thresholds come from ``benches/flash.sp``, the deck of the ``flash`` bench, in
-which MDAC6 drives the flash and the clock generator latches it. The comparators' kick on
-MDAC6's outputs moves the thresholds there. With the present flash comparator the half-scale
-thresholds sit near ±277 mV in the converter against ±150 mV alone, so an isolated search
-is not enough. The bench searches the three flash comparators alone first
-(``flash_isolated.sp``, about 2 s), then runs its own copy of the flash deck with each
-search starting on the isolated threshold and taking 5 decisions from 20 mV down to 1.25 mV,
-from the first cycle after the CMFB preset. This reaches ±38.75 mV, reads each threshold
-within 2.5 mV and takes about 2 CPU minutes at tt_1v20_27. A search that ends on the end of
-its reach (``at_end`` above 0) stops the bench. Every deck draws its own mismatch, so the
-isolated thresholds follow the corner but not the sample's flash.
+which MDAC6 drives the flash and the clock generator latches it, because that is where the
+flash decides. The flash of e0f45e9 put its half-scale thresholds near ±277 mV there
+against ±150 mV alone (``doc/notes/flash_thresholds.rst``). The bench searches the three
+flash comparators alone first (``flash_isolated.sp``, about 2 s), then runs its own copy of
+the flash deck with each search starting on the isolated threshold and taking 5 decisions
+from 20 mV down to 1.25 mV, from the first cycle after the CMFB preset. This reaches
+±38.75 mV, reads each threshold within 2.5 mV and takes about 2 CPU minutes at tt_1v20_27.
+A search that ends on the end of its reach (``at_end`` above 0) stops the bench. Every deck
+draws its own mismatch, so the isolated thresholds follow the corner but not the sample's
+flash.
+
+On the flash of 39386d1 the nominal model at tt_1v20_27 took −148.2, −3.0 and +147.1 mV
+from the converter deck, and printed dnl 0.049 LSB and sndr 48.9 dB; two mismatch samples
+there gave dnl 0.120 and 0.127 LSB, and the nominal model at ss_1v14_m40 gave 0.093 LSB
+and 48.7 dB (``signoff sim signoff/polstep.toml model``, 2026-12-25). These runs took 2.5 to
+3.4 minutes each with other runs on the machine; in the CI run of 849422f, before the
+flash deck was added, a model run took 1.1 to 2.7 minutes.
 
 The loop deck's blocks are the project's ``sha`` and ``mdac`` (from the cell netlist if it
 defines them, else from ``spice/``), copied under new names by ``polstep/model_params.py``.
