@@ -3,11 +3,12 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
+
+from polstep import thresholds as comparator_thresholds
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -238,7 +239,7 @@ def spiceinit(workdir):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
     if not kit.is_file():
         raise RunError(f"{kit}: no such file")
-    shutil.copy(kit, Path(workdir) / ".spiceinit")
+    comparator_thresholds.install(kit, Path(workdir) / ".spiceinit")
 
 
 def start(source, workdir, header, netlist, params=None):

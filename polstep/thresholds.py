@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -30,6 +29,22 @@ def spiceinit():
     if not path.is_file():
         raise ThresholdError(f"no ngspice set-up for the kit at {path}")
     return path
+
+
+def install(source, target):
+    """Copies source to target unless target already holds the same bytes.
+
+    The model bench starts other ngspice runs in the same folder first, and one that is
+    starting reads .spiceinit: a plain copy truncates it under that reader, which then runs
+    without the kit's OSDI models. A changed file is swapped in whole.
+    """
+    data = Path(source).read_bytes()
+    target = Path(target)
+    if target.is_file() and target.read_bytes() == data:
+        return
+    staged = target.with_name(target.name + ".new")
+    staged.write_bytes(data)
+    os.replace(staged, target)
 
 
 def write_deck(workdir, header, netlist, search="thresholds"):
@@ -60,7 +75,7 @@ def measure(workdir, header, netlist, search="thresholds"):
     """Runs benches/model/SEARCH.sp on the cells of `netlist` and returns volts by name."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit(), workdir / ".spiceinit")
+    install(spiceinit(), workdir / ".spiceinit")
     deck = write_deck(workdir, header, netlist, search)
 
     environment = dict(os.environ, PDK="ihp-sg13g2")

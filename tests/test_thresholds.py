@@ -71,3 +71,24 @@ def test_a_garbled_value_fails():
     log = search_log().replace("-7.34955e+01", "-7.34955e+0x")
     with pytest.raises((thresholds.ThresholdError, ValueError)):
         thresholds.parse(log)
+
+
+def test_install_leaves_an_identical_spiceinit_alone(tmp_path):
+    source = tmp_path / "kit.spiceinit"
+    source.write_text("osdi 'psp103.osdi'\n")
+    target = tmp_path / ".spiceinit"
+    thresholds.install(source, target)
+    first = target.stat().st_ino
+    thresholds.install(source, target)
+    assert target.stat().st_ino == first
+    assert target.read_text() == source.read_text()
+
+
+def test_install_swaps_in_a_changed_spiceinit_whole(tmp_path):
+    source = tmp_path / "kit.spiceinit"
+    source.write_text("osdi 'psp103.osdi'\n")
+    target = tmp_path / ".spiceinit"
+    target.write_text("old\n")
+    thresholds.install(source, target)
+    assert target.read_text() == source.read_text()
+    assert sorted(path.name for path in tmp_path.iterdir()) == [".spiceinit", "kit.spiceinit"]

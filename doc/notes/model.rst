@@ -146,3 +146,10 @@ inside the range, so only the middle flash threshold bounds codes there. Moving 
 and middle thresholds 15 mV apart gives 0.20 LSB on code 1, the only code that both bound,
 and 0.10 LSB everywhere else. With stage 6's low comparator 10 mV low the residue reaches
 past the low threshold and the 0.20 LSB code appears throughout the range.
+
+In the CI run of f382faf one of the 55 model runs (ss_1v14_m40, sample 9) stopped before
+simulating: its loop deck ran without the kit's device models. The bench had started the
+loop and step decks and then copied ``.spiceinit`` into the same folder again for the
+isolated flash search, and a plain copy empties the file before writing it, so a run that
+is just starting can read it empty. ``polstep/thresholds.py`` now leaves an identical
+``.spiceinit`` alone and swaps a changed one in whole.

@@ -26,7 +26,7 @@ the flash).
 ## Results
 
 The datasheet, doc/datasheet.md, has every row with its worst figure. The figures below
-are from the clean-clone `.ci/run` of bc10f0e started on 2026-12-24 at 21:10 (signoff
+are from the clean-clone `.ci/run` of f382faf started on 2026-12-25 at 18:56 (signoff
 1.6c). The comparator is simulated from its extracted layout (C only) and every other
 block from its schematic, except in the `settling_extracted` row, which simulates the
 drawn MDAC stage extracted. dnl and sndr come from the real-number model with parameters
@@ -36,30 +36,31 @@ from block runs at the same corner and sample.
 |---|---|---|---|---|---|---|
 | codes_typical, codes (LSB) | ≤ 1 | 0 | 0 | 0 | 0 | 0 |
 | wake (µs) | ≤ 5 | 4.50 | 4.50 | 4.50 | 4.50 | 4.50 |
-| active_power (mW) | ≤ 2.5 at tt | 0.256 | | | | |
-| wake common mode, own row (mV) | ≤ 10 | 3.1 | 3.1 | 6.1 | 3.7 | 5.5 |
+| active_power (mW) | ≤ 2.5 at tt | 0.256 |  |  |  |  |
+| wake common mode, own row (mV) | ≤ 10 | 3.8 | 3.1 | 5.5 | 4.9 | 5.7 |
 | settling_extracted, extracted MDAC stage (LSB at 220 ns) | ≤ 0.25 | 0.089 | 0.206 | 0.099 | 0.060 | 0.236 |
-| settling, schematic stage (LSB) | ≤ 0.25 | 0.0085 | 0.0014 | 0.00001 | 0.0105 | 0.0097 |
+| settling, schematic stage (LSB) | ≤ 0.25 | 0.0085 | 0.0014 | 1.2e-05 | 0.011 | 0.0097 |
 | stage_residue, own row (LSB) | ≤ 1 | 0.19 | 0.41 | 0.26 | 0.03 | 0.06 |
-| powerdown_current (µA) | ≤ 2 | 0.062 | 0.092 | 0.022 | 0.074 | 1.67 |
-| dnl, model, worst of 10 mismatch samples (LSB) | ≤ 0.5 | 0.112 | 0.154 | 0.116 | 0.143 | 0.157 |
+| powerdown_current (µA) | ≤ 2 | 0.064 | 0.094 | 0.022 | 0.077 | 1.80 |
+| dnl, model, worst of 10 mismatch samples (LSB) | ≤ 0.5 | 0.127 | 0.177 | 0.153 (9 samples) | 0.206 | 0.187 |
 | sndr, model, 97 kHz (dB) | ≥ 45 | 48.9 | 48.7 | 48.7 | 49.1 | 48.6 |
-| loop_phase_margin (°) | ≥ 60 | 68.4 | 70.4 | 63.2 | 66.0 | 67.6 |
-| cm_loop_phase_margin (°) | ≥ 45 | 86.4 | 86.5 | 86.1 | 86.1 | 86.2 |
+| loop_phase_margin (°) | ≥ 60 | 68.4 | 70.3 | 63.1 | 66.0 | 67.5 |
+| cm_loop_phase_margin (°) | ≥ 45 | 84.8 | 85.0 | 83.8 | 84.7 | 84.5 |
 | bias_startup (µs) | ≤ 1 | 0.58 | 0.83 | 0.79 | 0.42 | 0.72 |
-| loop output CM, own row (mV) | ≤ 10 | 11.8 (missed) | 12.8 (missed) | 17.2 (missed) | 12.9 (missed) | 14.7 (missed) |
-| loop step overshoot, own row (%) | ≤ 8.7 | 2.3 | 1.2 | 9.8 (missed) | 3.9 | 2.1 |
+| flash thresholds with MDAC6 driving the flash, own row (mV) | ≤ 10 | 1.57 | 3.21 | 3.84 | 3.39 | 1.20 |
+| loop output CM, own row (mV) | ≤ 10 | 2.6 | 2.1 | 3.7 | 3.5 | 4.2 |
+| loop step overshoot, own row (%) | ≤ 8.7 | 2.4 | 1.2 | 9.9 (missed) | 3.9 | 2.1 |
 | ota_gain, own row (dB) | ≥ 66 | 70.5 | 68.1 | 70.1 | 71.9 | 70.2 |
 | ota_headroom, own row (mV) | ≥ 50 | 70.2 | 51.7 | 74.5 | 65.0 | 61.0 |
 | bias power-down current, own row (nA) | ≤ 200 | 3.6 | 5.8 | 1.1 | 2.1 | 83.9 |
 
 In the same run, with 30 mismatch samples at tt_1v20_27, the MDAC comparator's extracted
-threshold read −20.1 to +18.1 mV at 3 sigma (stretch row comparator_threshold, ±37.5 mV)
-and flash_threshold 8.9 mV (10 mV). The logic bench had no failed check, and the flow
-gave no violation, 18.48 ns of setup and 0.14 ns of hold slack. The offset row was not
-measured in that run, because the shorter offset deck of that commit stopped in 7 of its
-30 samples (doc/notes/bench_run_time.rst). The deck went back to its earlier form, which
-is the one committed, and its 30 samples were rerun alone (doc/datasheet.md gives the figure).
+threshold read −20.2 to +18.0 mV at 3 sigma (stretch row comparator_threshold, ±37.5 mV),
+flash_threshold 8.9 mV (10 mV) and offset −0.36 to +0.32 LSB (±1 LSB). The logic bench
+had no failed check, and the flow gave no violation, 18.48 ns of setup and 0.14 ns of hold
+slack. The dnl row was not measured, because one of its 50 model runs stopped on a race
+over `.spiceinit` in the model bench (doc/datasheet.md), which is mended; the table gives
+the worst of the runs that finished.
 
 ![The drawn first MDAC stage](doc/mdac_layout.png)
 
@@ -120,44 +121,38 @@ rows. The drawn MDAC stage has its own configuration, `signoff/mdac.toml` (kind 
 
 ## Run times
 
-CI has 8 cores. Wall-clock times of each run in the clean-clone `.ci/run` of bc10f0e
-(2026-12-24, from 21:10; every bench on one ngspice thread, the two configurations side
-by side, 10 to 13 jobs at once for the first hour):
+CI has 8 cores. Wall-clock times of each run in the clean-clone `.ci/run` of f382faf
+(2026-12-25, from 18:56; every bench on one ngspice thread, the two configurations side by
+side, so more jobs than cores for the first hour), read from the run folders:
 
 | Bench | Runs | Time of each run |
 |---|---|---|
-| staircase (32 levels) | 5 | 57 to 65 minutes |
-| stage, extracted (mdac configuration) | 5 | 30 to 74 minutes (74 at ss_1v14_m40) |
-| stage, schematic | 5 | 14 to 19 minutes |
-| logic_cells | 5 | about 13 minutes (started last) |
-| loop | 5 | 6 to 10 minutes |
-| powerdown | 5 | 3 to 4 minutes |
-| phases | 5 | about 2 minutes |
-| model (block runs and the real-number model) | 55 | 1.7 to 3.7 minutes |
-| offset (30 mismatch samples) | 30 | 0.5 to 1.6 minutes (the deck that stopped; the committed one takes 2 to 4) |
+| staircase (32 levels) | 5 | 40 to 45 minutes |
+| stage, extracted (mdac configuration) | 5 | 22 to 53 minutes |
+| stage, schematic | 5 | 11 to 14 minutes |
+| model (block runs, the flash deck and the real-number model) | 55 | 0.6 to 5.5 minutes |
+| logic_cells | 5 | about 7 minutes |
+| loop | 5 | 3 to 8 minutes |
+| flash | 5 | about 3.5 minutes |
+| powerdown | 5 | 2 to 3 minutes |
+| offset (30 mismatch samples) | 30 | about 1 minute |
+| phases | 5 | about 1 minute |
 | comparator (30 mismatch samples) | 30 | under 0.5 minutes |
 | startup, headroom | 5 each | under 1 minute |
-| flow | 1 | 3 minutes |
+| flow | 1 | 1 minute |
 
-The build (`make logic`, `make layout`, `make test`) took about 6 minutes, the mdac
-configuration 75 minutes (its spec check 4431 s) and the polstep configuration 98
-minutes (spec check 5618 s, faults 257 s), so the whole of `.ci/run` took 100 minutes.
-The committed offset deck adds about 40 CPU-minutes to that run's. Summed over the runs, the benches need about 700 CPU-minutes, against the
-240 of a 30-minute budget on 8 cores:
-
-| Part | CPU-minutes (about) |
-|---|---|
-| staircase, 5 corners | 175 (35 a corner alone, 2026-12-24 runs in doc/notes/whole_adc_operating_point.rst) |
-| extracted stage, 5 corners | 100 to 150 |
-| model, 55 runs | 110 |
-| logic_cells, 5 corners | 65 |
-| offset, 30 samples | 75 |
-| stage (schematic), loop, powerdown, phases | 120 |
-| comparator, startup, headroom, flow, logic, faults | 30 |
-
-So `.ci/run` misses its 30 minutes by a factor of about three. The staircase with
-breakpoints around the clk edges took 0.45 of the wall time of the earlier deck, and the
-comparator bench's search in the circuit a fifteenth of its ramp. The rest is listed in
+The build (`make logic`, `make layout`, `make test`) took about 2 minutes, the mdac
+configuration 56 minutes (its spec check 3208 s) and the polstep configuration 83 minutes
+(spec check 4509 s, faults 439 s), so the whole of `.ci/run` took 85 minutes. CI aims at 30 minutes,
+240 CPU-minutes on 8 cores, and misses it by a factor of almost three: the runs' wall-clock
+times, with the cores shared, sum to about 760 minutes. The model
+bench's flash deck (about 2 CPU-minutes a run) made the model the longest part after the
+staircase: its 55 runs ended at 64 minutes, and the benches after them in row order
+(logic_cells, flash, offset, phases) at 77. The staircase with breakpoints around the clk
+edges took 0.45 of the wall time of the earlier deck, and the comparator bench's search
+in the circuit a fifteenth of its ramp; the logic_cells and offset decks use the sparse
+solver (0.81 and 0.89 times the run time). The rest is listed in
 doc/notes/bench_run_time.rst and doc/notes/stage_loop_logic_run_time.rst with the
 settings tried. The agree bench (row model_agreement) would add a whole-ADC run at each
 corner, so it waits for more of this time.
+

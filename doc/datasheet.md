@@ -35,7 +35,7 @@ LSB = 2 Vref / 256 = 2.344 mV.
 ## Performance
 
 Every row of the specification and of the project, from the clean-clone `.ci/run` of
-bc10f0e (2026-12-24, from 21:10), as its sign-off printed it in `spec/table.md`. Worst is
+f382faf (2026-12-25, from 18:59), as its sign-off printed it in `spec/table.md`. Worst is
 the least favourable figure over the corners (and mismatch samples) that the row names,
 and Where is the corner it came from. Source says what was simulated: the real-number
 model with parameters from block runs, the schematic (with the comparator extracted from
@@ -47,59 +47,62 @@ its layout, C only), the extracted MDAC stage, or the logic tools.
 | Whole ADC on transistors, 32-level staircase, largest code error from ideal, every corner | at most 1 LSB | 0 LSB | tt_1v20_27 | schematic, comparator extracted | met |
 | First-stage residue error 220 ns into the amplify phase, in LSB of 8 bits at the residue | at most 0.25 LSB | 0.010528 LSB | ff_1v26_m40 | schematic, comparator extracted | met |
 | PD release to ready, with every code after ready within 1 LSB, on transistors | at most 5 us | 4.5002 us | ss_1v14_85 | schematic, comparator extracted | met |
-| Supply current in power-down with clocks running, on transistors; the fast corner at 85 C is the one named | at most 2 uA | 1.6697 uA | ff_1v26_85 | schematic, comparator extracted | met |
-| Active power while converting, on transistors | at most 2.5 mW | 0.25601 mW | tt_1v20_27 | schematic, comparator extracted | met |
-| Largest \|DNL\| from the model with mismatch; a missing code reads 1 | at most 0.5 LSB | 0.1572 LSB | ff_1v26_85 sample 3 | model | met |
-| SNDR for a 97 kHz full-scale input from the model, noise estimated from .noise; the worst corner is among these | at least 45 dB | 48.615 dB | ff_1v26_85 | model | met |
+| Supply current in power-down with clocks running, on transistors; the fast corner at 85 C is the one named | at most 2 uA | 1.7976 uA | ff_1v26_85 | schematic, comparator extracted | met |
+| Active power while converting, on transistors | at most 2.5 mW | 0.25648 mW | tt_1v20_27 | schematic, comparator extracted | met |
+| Largest \|DNL\| from the model with mismatch; a missing code reads 1 | at most 0.5 LSB | not measured | — | — | not measured |
+| SNDR for a 97 kHz full-scale input from the model, noise estimated from .noise; the worst corner is among these | at least 45 dB | 48.624 dB | ff_1v26_85 | model | met |
 | Largest difference between model and transistor codes on a 32-step staircase | at most 1 LSB | not measured | — | — | not measured |
-| Differential loop phase margin of the OTA in its highest feedback factor, with real loads | at least 60 deg | 63.204 deg | ss_1v14_m40 | schematic, comparator extracted | met |
-| Common-mode feedback loop phase margin of the OTA, with real loads | at least 45 deg | 86.067 deg | ff_1v26_m40 | schematic, comparator extracted | met |
+| Differential loop phase margin of the OTA in its highest feedback factor, with real loads | at least 60 deg | 63.087 deg | ss_1v14_m40 | schematic, comparator extracted | met |
+| Common-mode feedback loop phase margin of the OTA, with real loads | at least 45 deg | 83.776 deg | ss_1v14_m40 | schematic, comparator extracted | met |
 | Bias generator from PD release to 95% of its final current | at most 1 us | 0.82683 us | ss_1v14_85 | schematic, comparator extracted | met |
 | Self-checking bench of the correction logic around the model: failed checks | at most 0 | 0 | no corner | Icarus logic simulation | met |
 | Output bits unknown after reset, in Icarus | at most 0 | 0 | no corner | Icarus logic simulation | met |
 | Routing DRC and antenna violations of the correction logic through the kit's stock OpenROAD flow | at most 0 | 0 | slow and fast flow corners | OpenROAD flow | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 ns | 18.48 ns | slow and fast flow corners | OpenROAD flow | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 ns | 0.14 ns | slow and fast flow corners | OpenROAD flow | met |
-| SNDR for a 97 kHz full-scale input from the model | at least 48 dB | 48.615 dB | ff_1v26_85 | model | met (stretch) |
-| MDAC comparator threshold minus its target (Vref/4), mean and 3 sigma of mismatch, extracted | at least -37.5, at most 37.5 mV | -20.073 mV | tt_1v20_27, 3sigma of 30 samples | schematic, comparator extracted | met (stretch) |
-| Largest flash threshold error from its target, mean and 3 sigma of mismatch | at most 10 mV | 8.9241 mV | tt_1v20_27, 3sigma of 30 samples | schematic, comparator extracted | met |
-| Least OTA open-loop DC gain with each output swept to vcm +- 0.15 V | at least 66 dB | 68.098 dB | ss_1v14_85 | schematic, comparator extracted | met |
-| Least vds - vdsat of any OTA device over the output sweep | at least 50 mV | 51.68 mV | ss_1v14_85 | schematic, comparator extracted | met |
-| OTA output common mode at the operating point of the AC loop deck, from vcm | at most 10 mV | 17.177 mV | ss_1v14_m40 | schematic, comparator extracted | missed |
-| Least non-overlap between p1 and p2 | at least 3 ns | 3.5521 ns | ff_1v26_m40 | schematic, comparator extracted | met |
-| Least lead of an early phase's falling edge | at least 2 ns | 2.7024 ns | ff_1v26_m40 | schematic, comparator extracted | met |
-| Largest non-overlap between p1 and p2 | at most 10 ns | 6.3276 ns | ss_1v14_m40 | schematic, comparator extracted | met |
-| Largest lead of an early phase's falling edge | at most 10 ns | 4.6326 ns | ss_1v14_m40 | schematic, comparator extracted | met |
-| Phase edges while pd = 1 with clk running | at most 0 | 0 | tt_1v20_27 | schematic, comparator extracted | met |
-| Largest OTA output common-mode error from vcm at the first sample that ready vouches for | at most 10 mV | 6.058 mV | ss_1v14_m40 | schematic, comparator extracted | met |
-| Input-referred offset of the SHA and first MDAC with a zero input, mean and 3 sigma of mismatch | at least -1, at most 1 LSB | not measured | — | — | not measured |
+| SNDR for a 97 kHz full-scale input from the model | at least 48 dB | 48.624 dB | ff_1v26_85 | model | met (stretch) |
+| MDAC comparator threshold minus its target (Vref/4), mean and 3 sigma of mismatch, extracted | at least -37.5, at most 37.5 mV | -20.171 mV | tt_1v20_27, 3sigma of 30 samples | schematic, comparator extracted | met (stretch) |
 | Standard-cell logic: clk periods from e1 (first rising edge after pd falls) to ready | at least 8, at most 8 periods | 8 periods | tt_1v20_27 | schematic, comparator extracted | met |
 | Standard-cell logic: clk periods from e1 to the end of the CMFB preset | at least 2, at most 2 periods | 2 periods | tt_1v20_27 | schematic, comparator extracted | met |
 | Standard-cell logic: error of the static code 179 after ready | at most 0 | 0 | tt_1v20_27 | schematic, comparator extracted | met |
-| Largest DC current through the loop bench's inductor holds, 1 % of the 2.5 uA output branch | at most 25 nA | 0.34212 nA | ss_1v14_85 | schematic, comparator extracted | met |
-| Largest overshoot of a 2 mV step in series with the OTA outputs over the loop configurations; a two-pole loop with 60 deg of margin overshoots 8.7 % | at most 8.7 % | 9.8253 % | ss_1v14_m40 | schematic, comparator extracted | missed |
+| Largest flash threshold error from its target with MDAC6 driving the flash and the clock generator latching it, no mismatch | at most 10 mV | 3.8383 mV | ss_1v14_m40 | schematic, comparator extracted | met |
+| Input-referred offset of the SHA and first MDAC with a zero input, mean and 3 sigma of mismatch | at least -1, at most 1 LSB | -0.36123 LSB | tt_1v20_27, 3sigma of 30 samples | schematic, comparator extracted | met |
+| Largest flash threshold error from its target, mean and 3 sigma of mismatch | at most 10 mV | 8.8638 mV | tt_1v20_27, 3sigma of 30 samples | schematic, comparator extracted | met |
+| Least OTA open-loop DC gain with each output swept to vcm +- 0.15 V | at least 66 dB | 68.098 dB | ss_1v14_85 | schematic, comparator extracted | met |
+| Least vds - vdsat of any OTA device over the output sweep | at least 50 mV | 51.68 mV | ss_1v14_85 | schematic, comparator extracted | met |
+| OTA output common mode at the operating point of the AC loop deck, from vcm | at most 10 mV | 4.2338 mV | ff_1v26_85 | schematic, comparator extracted | met |
+| Least non-overlap between p1 and p2 | at least 3 ns | 3.553 ns | ff_1v26_m40 | schematic, comparator extracted | met |
+| Least lead of an early phase's falling edge | at least 2 ns | 2.7289 ns | ff_1v26_m40 | schematic, comparator extracted | met |
+| Largest non-overlap between p1 and p2 | at most 10 ns | 6.3264 ns | ss_1v14_m40 | schematic, comparator extracted | met |
+| Largest lead of an early phase's falling edge | at most 10 ns | 4.6332 ns | ss_1v14_m40 | schematic, comparator extracted | met |
+| Phase edges while pd = 1 with clk running | at most 0 | 0 | tt_1v20_27 | schematic, comparator extracted | met |
+| Largest OTA output common-mode error from vcm at the first sample that ready vouches for | at most 10 mV | 5.6521 mV | ff_1v26_85 | schematic, comparator extracted | met |
+| Largest DC current through the loop bench's inductor holds, 1 % of the 2.5 uA output branch | at most 25 nA | 0.49254 nA | ss_1v14_85 | schematic, comparator extracted | met |
+| Largest overshoot of a 2 mV step in series with the OTA outputs over the loop configurations; a two-pole loop with 60 deg of margin overshoots 8.7 % | at most 8.7 % | 9.9116 % | ss_1v14_m40 | schematic, comparator extracted | missed |
 | Bias supply current in power-down | at most 200 nA | 83.932 nA | ff_1v26_85 | schematic, comparator extracted | met |
 | PD release until vcmref stays within 2 mV of its final value, with seven OTAs in preset as load | at most 1 us | 0.82683 us | ss_1v14_85 | schematic, comparator extracted | met |
 | Bias supply current when awake | at most 25 uA | 21.592 uA | ss_1v14_m40 | schematic, comparator extracted | met |
 | First-stage residue with the SHA hold and MDAC1 amplify held 1 us, from its ideal 2 vin - d Vref, in LSB of 8 bits at the residue | at most 1 LSB | 0.40532 LSB | ss_1v14_85 | schematic, comparator extracted | met |
 | First-stage residue error 220 ns into the amplify phase, in LSB of 8 bits at the residue, with the MDAC extracted from its layout | at most 0.25 LSB | 0.23601 LSB | ff_1v26_85 | extracted layout | met |
 
-The offset row was not measured in that run, because that commit's shorter offset deck
-stopped in 7 of its 30 samples. The deck went back to the form of the earlier CI runs
-(the 5baa394 run read −0.36 to +0.32 LSB at 3 sigma), and its 30 samples were rerun
-alone after that: all 30 gave a figure, and the row read −0.361 to +0.317 LSB at 3 sigma against ±1 LSB (`signoff sim signoff/polstep.toml offset --corner tt_1v20_27 --samples 30`, 2026-12-24, 22:48 to 22:58).
+The dnl row was not measured in that run, because one of its 50 model runs
+(ss_1v14_m40, sample 9) stopped before simulating: its loop deck started while another
+part of the model bench rewrote `.spiceinit` in the same folder, and ran without the kit's
+device models. The bench now leaves an identical `.spiceinit` alone and swaps a changed
+one in whole. The other 49 runs gave a worst |DNL| of 0.206 LSB (ff_1v26_m40, sample 1),
+and the nominal model 0.049 to 0.093 LSB at the five corners.
 
-Two project rows are missed and stand in `signoff/pending` with their attempts:
-loop_output_cm (the OTA's output common mode in the AC loop deck, up to 17.2 mV from vcm
-against 10 mV) and loop_step_overshoot (9.8 % at ss_1v14_m40 against 8.7 %). In the
-whole converter the staircase's codes were exact at every corner, and its output common
-mode read within 6.1 mV of vcm at the first sample that `ready` vouches for.
+One project row is missed and stands in `signoff/pending` with its attempts:
+loop_step_overshoot (9.9 % at ss_1v14_m40 against 8.7 %). In the whole converter the
+staircase's codes were exact at every corner, and its output common mode read within
+5.7 mV of vcm at the first sample that `ready` vouches for. The flash decides within
+3.9 mV of its ±Vref/2 and 0 targets with MDAC6 driving it, at every corner.
 
 ## Curves
 
-DNL and INL from the model at ff_1v26_85 (sample 3, the worst DNL of the dnl row):
+DNL and INL from the model at ff_1v26_m40 (sample 1, the worst DNL of the 49 dnl runs):
 
-![DNL and INL](linearity_ff_1v26_85.png)
+![DNL and INL](linearity_ff_1v26_m40.png)
 
 The 97 kHz spectrum from the model at ff_1v26_85, the worst sndr (4096 points, 199
 cycles, noise on):
@@ -123,7 +126,7 @@ The drawn first MDAC stage:
 
 ![Layout](mdac_layout.png)
 
-The plots come from `doc/plots.py` on the run folders of the CI run of bc10f0e.
+The plots come from `doc/plots.py` on the run folders of the CI run of f382faf.
 
 ## What was not simulated
 
