@@ -22,8 +22,8 @@ crn vrefn 0 1n
 
 * latch clock, 0.5 ns edges through 100 ohm, 6 ns high
 * Both clocks give one decision ahead of the search, which the post skips: after the long
-* reset of the operating point the first decision of a flash comparator fell 0.15 mV from
-* the later ones (tt_1v20_27, one mismatch sample).
+* reset of the operating point the first decision of a flash comparator fell 0.1 to
+* 0.15 mV from the later ones (tt_1v20_27, one mismatch sample).
 vlat latch_s 0 pulse(0 {vdd} {tfirst-cycle} 0.5n 0.5n 6n {cycle})
 rlat latch_s latch 100
 
@@ -38,8 +38,9 @@ bstep step 0 v={step0*pow(2, -floor((time-tfirst)/cycle))*(time > tfirst)}
 * In the converter the flash latches once a period and the logic takes its outputs about
 * 240 ns later. Within 0.2 mV of the threshold its large latch takes about 5 ns to decide,
 * and at 5 ns those decisions were read half made. Both clocks rise together: with the
-* flash on a 20 ns cycle and the MDAC comparators on 10 ns, the flash's edges on the shared
-* references moved an MDAC comparator's decisions by 0.12 mV from cycle to cycle.
+* flash on a 20 ns cycle and the MDAC comparators on 10 ns, one MDAC comparator's search
+* stopped at a 0.12 mV bracket (tt_1v20_27, one mismatch sample), and on the shared cycle
+* all 30 samples converged.
 vlatf latchf_s 0 pulse(0 {vdd} {tfirst-cycle} 0.5n 0.5n 14n {cycle})
 rlatf latchf_s latchf 100
 vwinf windowf 0 pulse(0 1 {tfirst+12.265n-0.02n} 0.01n 0.01n 0.02n {cycle})

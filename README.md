@@ -60,7 +60,8 @@ flash_threshold 8.9 mV (10 mV) and offset −0.36 to +0.32 LSB (±1 LSB). The lo
 had no failed check, and the flow gave no violation, 18.48 ns of setup and 0.14 ns of hold
 slack. The dnl row was not measured, because one of its 50 model runs stopped on a race
 over `.spiceinit` in the model bench (doc/datasheet.md), which is mended; the table gives
-the worst of the runs that finished.
+the worst of the runs that finished. The CI run of e5a83bd, with the mend, measured it at
+0.2056 LSB (ff_1v26_m40, sample 1).
 
 ![The drawn first MDAC stage](doc/mdac_layout.png)
 

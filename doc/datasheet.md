@@ -90,7 +90,10 @@ The dnl row was not measured in that run, because one of its 50 model runs
 part of the model bench rewrote `.spiceinit` in the same folder, and ran without the kit's
 device models. The bench now leaves an identical `.spiceinit` alone and swaps a changed
 one in whole. The other 49 runs gave a worst |DNL| of 0.206 LSB (ff_1v26_m40, sample 1),
-and the nominal model 0.049 to 0.093 LSB at the five corners.
+and the nominal model 0.049 to 0.093 LSB at the five corners. In the clean-clone CI run of
+e5a83bd, which holds that change (2026-12-25, 20:33 to 21:57), all 50 runs gave a figure
+and the dnl row read 0.2056 LSB (ff_1v26_m40, sample 1), met; every other row read as in
+the table, with the same two rows failing under signoff/pending.
 
 One project row is missed and stands in `signoff/pending` with its attempts:
 loop_step_overshoot (9.9 % at ss_1v14_m40 against 8.7 %). In the whole converter the
