@@ -156,7 +156,7 @@ def comparator(folder):
     inputs = {name: column(table, f"d_{name}", path) for name in COMPARATOR_FIGURES}
     outputs = {name: column(table, f"q_{name}", path) for name in COMPARATOR_FIGURES}
 
-    # The flash variants run on a slower clock of their own, read later.
+    # The flash variants have a clock of their own, high longer and read later.
     clocks = {}
     for clock, decision_time in (("latch", DECISION_TIME), ("latchf", FLASH_DECISION_TIME)):
         latch = column(table, clock, path)
